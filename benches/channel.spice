@@ -1,0 +1,74 @@
+petal channel: start-up calibration through petal_cal, then a dark read and a light read
+
+.include channel_parts.inc
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param t_ramp=1u t_valid=1.1u t_release={t_valid+6u}
+.param t_first=11.2u cpd=20f
+
+* SUPPLIES FROM 0 V
+vdda vdda 0 pwl(0 0 0.1u 0 {t_valid} {vdd})
+vddl vddl 0 pwl(0 0 0.1u 0 {t_valid} {vddl})
+
+* CLOCK AND RESET ON VDDL
+vclkgate clkgate 0 pulse(0 1 50n 1n 1n 49n 100n)
+bclk clk_drv 0 v=v(vddl)*v(clkgate)
+rclk clk_drv clk 1k
+xwireclk clk 0 cparasitic c=20f
+vrstgate_n rstgate_n 0 pwl(0 0 {t_release} 0 {t_release+1n} 1)
+brst rst_drv 0 v=v(vddl)*v(rstgate_n)
+rrst rst_drv rst_n 1k
+xwirerst rst_n 0 cparasitic c=20f
+
+* READS AFTER CALIBRATION
+* set-up read, dark read, light read
+.include read_cycle.inc
+
+* PHOTODIODE
+* light only between the dark read and the light read
+vlight light 0 pulse(0 1 {t_first+read_period+t_deselect} 1n 1n 399n 10u)
+bphoto pd 0 i={cpd*0.4/0.4u}*v(light)
+cpd pd 0 {cpd}
+
+* CALIBRATION LOGIC
+* One input and one output vector. The trim bits leave Icarus MSB first.
+ain [clk rst_n cmp rd_clamp rd_sample] [d_clk d_rst_n d_cmp d_rd_clamp d_rd_sample] to_logic
+acal [d_clk d_rst_n d_cmp d_rd_clamp d_rd_sample]
++ [d_clamp d_sample d_swap d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal_done d_cal_sat] petal_logic
+aout [d_clamp d_sample d_swap d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal_done d_cal_sat]
++ [clamp_l sample_l swap_l cmpclk_l t5_l t4_l t3_l t2_l t1_l t0_l cal_done cal_sat] from_logic
+.model petal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/petal_cal.vvp"] delay=300p
+.model to_logic adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p
+.model from_logic dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} input_load=1f t_rise=200p t_fall=200p
+
+* OUTPUT BUFFERS ON VDDL
+xbufclamp clamp clamp_l vddl 0 sg13g2_buf_1
+xbufsample sample sample_l vddl 0 sg13g2_buf_1
+xbufswap swap swap_l vddl 0 sg13g2_buf_1
+xbufcmpclk cmpclk cmpclk_l vddl 0 sg13g2_buf_1
+xbuft0 t0 t0_l vddl 0 sg13g2_buf_1
+xbuft1 t1 t1_l vddl 0 sg13g2_buf_1
+xbuft2 t2 t2_l vddl 0 sg13g2_buf_1
+xbuft3 t3 t3_l vddl 0 sg13g2_buf_1
+xbuft4 t4 t4_l vddl 0 sg13g2_buf_1
+xbuft5 t5 t5_l vddl 0 sg13g2_buf_1
+xwirecmp cmp 0 cparasitic c=20f
+
+.tran 0.5n {t_first+3*read_period-10n}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vref) v(clk) v(rst_n) v(cal_done) v(cal_sat) v(sample) v(vdda) v(vddl)
++ v(xchannel.b0) v(xchannel.b1) v(xchannel.b2) v(xchannel.b3) v(xchannel.b4) v(xchannel.b5)
+run
+let b0 = v(xchannel.b0)
+let b1 = v(xchannel.b1)
+let b2 = v(xchannel.b2)
+let b3 = v(xchannel.b3)
+let b4 = v(xchannel.b4)
+let b5 = v(xchannel.b5)
+wrdata channel.txt v(out) v(vref) v(clk) v(rst_n) v(cal_done) v(cal_sat) v(sample) v(vdda) v(vddl)
++ b0 b1 b2 b3 b4 b5
+.endc
+.end

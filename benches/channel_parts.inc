@@ -1,0 +1,22 @@
+* The channel, its blocks and the next stage's 5 pF on out.
+.include ../ip/petal_channel.spice
+.include ../ip/petal_pixel.spice
+.include ../ip/petal_sink.spice
+.include ../ip/petal_lsf.spice
+.include ../ip/petal_cds.spice
+.include ../ip/petal_buf.spice
+.include ../ip/petal_tdac.spice
+.include ../ip/petal_cmp.spice
+.include ../ip/petal_lsup.spice
+.include ../ip/petal_bias.spice
+
+xchannel pd row_rst_n row_sel vref clamp sample swap cmpclk t0 t1 t2 t3 t4 t5 cmp out vdda vddl 0 petal_channel
+xload1 out 0 cap_cmim w=25.82u l=25.82u
+xload2 out 0 cap_cmim w=25.82u l=25.82u
+xload3 out 0 cap_cmim w=25.82u l=25.82u
+xload4 out 0 cap_cmim w=25.82u l=25.82u
+xload5 out 0 cap_cmim w=25.82u l=25.82u
+
+* VREF, SHARED, THROUGH 1 KOHM
+vrefsrc vref_drv 0 1.5
+rref vref_drv vref 1k

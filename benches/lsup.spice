@@ -1,0 +1,45 @@
+petal_lsup delay into a transmission-gate load
+
+.include ../ip/petal_lsup.spice
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddl vddl 0 {vddl}
+
+* VDDL-LEVEL CLOCK
+vsrc drive 0 pulse(0 {vddl} 20n 1n 1n 49n 100n)
+rsrc drive in 2k
+xw_in in 0 cparasitic c=5f
+
+xdut in out out_b vdda vddl 0 petal_lsup
+
+* LOAD
+* out and out_b each drive a CMOS transmission gate like the comparator's clock or a DAC switch gate, plus wire
+xgn load_a out load_b 0 sg13_hv_nmos w=4u l=0.45u ng=2
+xgp load_a out_b load_b vdda sg13_hv_pmos w=8u l=0.45u ng=4
+rla load_a 0 1meg
+rlb load_b 0 1meg
+xw_out out 0 cparasitic c=20f
+xw_outb out_b 0 cparasitic c=20f
+
+.tran 0.02n 300n
+
+.control
+run
+let half_in = mean(v(vddl))/2
+let half_out = mean(v(vdda))/2
+meas tran t_in_rise when v(in)=half_in rise=2
+meas tran t_out_rise when v(out)=half_out rise=2
+meas tran t_in_fall when v(in)=half_in fall=2
+meas tran t_out_fall when v(out)=half_out fall=2
+meas tran t_outb_fall when v(out_b)=half_out fall=2
+meas tran t_outb_rise when v(out_b)=half_out rise=2
+let rise_ns = (max(t_out_rise, t_outb_fall) - t_in_rise)*1e9
+let fall_ns = (max(t_out_fall, t_outb_rise) - t_in_fall)*1e9
+let delay_ns = max(rise_ns, fall_ns)
+echo "rise_ns = $&rise_ns"
+echo "fall_ns = $&fall_ns"
+echo "delay_ns = $&delay_ns"
+.endc
+
+.end

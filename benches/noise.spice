@@ -1,0 +1,80 @@
+petal noise: read noise estimate from .noise, sampled twice by the CDS, with the kT/C terms
+
+.include ../ip/petal_pixel.spice
+.include ../ip/petal_sink.spice
+.include ../ip/petal_lsf.spice
+.include ../ip/petal_cds.spice
+.include ../ip/petal_buf.spice
+.include ../ip/petal_tdac.spice
+.include ../ip/petal_bias.spice
+
+.options sparse
+
+* ngspice has no periodic noise analysis, so each phase of the read is a circuit of its own here.
+* Noise sources marked noisy=0 only set a DC level and add nothing.
+
+vdda vdda 0 {vdd}
+vref vref 0 1.5
+
+* CHAIN DURING THE SAMPLE PHASE
+* pd sits at a mid-scale level; its reset noise is left out. Clamp open, sample closed.
+vpd pd 0 2.3 ac 1
+xpixel pd col vdda vdda vrst1 vdda 0 petal_pixel
+xsink col vbn1 vbnc1 0 petal_sink
+xwirecol col 0 cparasitic c=2p
+xlsf col lsf vbp1 vbpc1 vdda 0 petal_lsf
+xcds lsf x hold vref 0 vdda vdda 0 vdda 0 petal_cds
+rxdc x vref 1g noisy=0
+xbuf1 hold out1 trima1 trimb1 vbn1 vbnc1 vbp1 vbpc1 vdda 0 petal_buf
+xdac1 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 trima1 trimb1 vbdac1 vbnc1 vdda 0 petal_tdac
+xbias1 vref vbn1 vbnc1 vbp1 vbpc1 vbdac1 vrst1 vdda 0 petal_bias
+xload1 out1 0 cap_cmim w=57.74u l=57.74u
+
+* BUFFER AND TRIM DAC INTO 5 PF
+vin in2 0 1.8
+xbuf2 in2 out2 trima2 trimb2 vbn2 vbnc2 vbp2 vbpc2 vdda 0 petal_buf
+xdac2 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 trima2 trimb2 vbdac2 vbnc2 vdda 0 petal_tdac
+xbias2 vref vbn2 vbnc2 vbp2 vbpc2 vbdac2 vrst2 vdda 0 petal_bias
+xload2 out2 0 cap_cmim w=57.74u l=57.74u
+
+* CLAMP OPENING
+* x sees Cc to the follower and Ch through the closed sample switch: four units and one, in parallel
+vk1 k1 0 0
+rk1 k1 xk1 1k
+xk1cc1 xk1 0 cap_cmim w=25.82u l=25.82u
+xk1cc2 xk1 0 cap_cmim w=25.82u l=25.82u
+xk1cc3 xk1 0 cap_cmim w=25.82u l=25.82u
+xk1cc4 xk1 0 cap_cmim w=25.82u l=25.82u
+xk1ch xk1 0 cap_cmim w=25.82u l=25.82u
+
+* SAMPLE OPENING
+* the switch's noise charges Cc and Ch in series; hold keeps its share
+vk2 k2 0 0
+xk2cc1 xk2 k2 cap_cmim w=25.82u l=25.82u
+xk2cc2 xk2 k2 cap_cmim w=25.82u l=25.82u
+xk2cc3 xk2 k2 cap_cmim w=25.82u l=25.82u
+xk2cc4 xk2 k2 cap_cmim w=25.82u l=25.82u
+rk2 xk2 hk2 1k
+xk2ch hk2 0 cap_cmim w=25.82u l=25.82u
+rk2dc xk2 0 1g noisy=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 5 1 10k
+let gain = mag(v(hold)/v(lsf))
+wrdata noise_gain.txt gain
+noise v(lsf) vpd dec 40 1 10g
+setplot noise1
+wrdata noise_chain.txt onoise_spectrum
+noise v(out2) vin dec 40 1 10g
+setplot noise3
+wrdata noise_buffer.txt onoise_spectrum
+noise v(xk1) vk1 dec 40 1 100g
+setplot noise5
+wrdata noise_clamp.txt onoise_spectrum
+noise v(hk2) vk2 dec 40 1 100g
+setplot noise7
+wrdata noise_sample.txt onoise_spectrum
+.endc
+.end

@@ -1,0 +1,38 @@
+.subckt petal_channel pd row_rst_n row_sel vref clamp sample swap cmpclk t0 t1 t2 t3 t4 t5 cmp out
++ vdda vddl vss
+* SIGNAL PATH
+xpixel pd col row_rst_n row_sel vrst vdda vss petal_pixel
+xsink col vbn vbnc vss petal_sink
+xlsf col lsf vbp vbpc vdda vss petal_lsf
+xcds lsf x hold vref clamp_h clamp_hb sample_h sample_hb vdda vss petal_cds
+xbuf hold out trim_a trim_b vbn vbnc vbp vbpc vdda vss petal_buf
+
+* TRIM AND COMPARATOR
+xtdac b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b trim_a trim_b vbdac vbnc vdda vss petal_tdac
+xcmp out vref swap_h swap_hb clk_h clk_hb cmp vdda vddl vss petal_cmp
+
+* BIAS
+xbias vref vbn vbnc vbp vbpc vbdac vrst vdda vss petal_bias
+
+* LEVEL SHIFTERS
+xupclamp clamp clamp_h clamp_hb vdda vddl vss petal_lsup
+xupsample sample sample_h sample_hb vdda vddl vss petal_lsup
+xupswap swap swap_h swap_hb vdda vddl vss petal_lsup
+xupclk cmpclk clk_h clk_hb vdda vddl vss petal_lsup
+xupt0 t0 b0 b0_b vdda vddl vss petal_lsup
+xupt1 t1 b1 b1_b vdda vddl vss petal_lsup
+xupt2 t2 b2 b2_b vdda vddl vss petal_lsup
+xupt3 t3 b3 b3_b vdda vddl vss petal_lsup
+xupt4 t4 b4 b4_b vdda vddl vss petal_lsup
+xupt5 t5 b5 b5_b vdda vddl vss petal_lsup
+
+* vref at the comparator matches the 5 pF on out, so kickback lands equally on both inputs
+xcref1 vref vss cap_cmim w=25.82u l=25.82u
+xcref2 vref vss cap_cmim w=25.82u l=25.82u
+xcref3 vref vss cap_cmim w=25.82u l=25.82u
+xcref4 vref vss cap_cmim w=25.82u l=25.82u
+xcref5 vref vss cap_cmim w=25.82u l=25.82u
+
+* column wire, estimated for a full-height column
+xwirecol col vss cparasitic c=2p
+.ends petal_channel

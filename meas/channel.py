@@ -1,0 +1,68 @@
+import argparse
+
+import numpy as np
+
+from meas.wave import (MeasureError, clock_period, column, crossings, hold_windows, load, report, run_folder,
+                       window_mean)
+
+BITS = [f"b{index}" for index in range(6)]
+
+
+def final_code(columns, level):
+    return sum(int(column(columns, bit)[-1] > level) << index for index, bit in enumerate(BITS))
+
+
+def time_final(columns, level_logic, level_analog):
+    """From rst_n rising through half of vddl to the last edge of any trim bit at the DAC."""
+    time = columns["time"]
+    releases = crossings(time, column(columns, "rst_n"), level_logic, +1)
+    if not len(releases):
+        raise MeasureError("rst_n never rises")
+    release = releases[-1]
+    edges = [release]
+    for bit in BITS:
+        value = column(columns, bit)
+        for direction in (+1, -1):
+            found = crossings(time, value, level_analog, direction)
+            edges += list(found[found > release])
+    return max(edges) - release
+
+
+def measure(columns, skip=1):
+    """skip: reads after cal_done that only set pd up, before the dark read and the light read."""
+    time = columns["time"]
+    level_logic = column(columns, "vddl")[-1] / 2
+    level_analog = column(columns, "vdda")[-1] / 2
+    period = clock_period(time, column(columns, "clk"), level_logic)
+    done = crossings(time, column(columns, "cal_done"), level_logic, +1)
+    if not len(done):
+        raise MeasureError("cal_done never rises")
+    windows = hold_windows(time, column(columns, "sample"), level_logic, period, after=done[0])
+    if len(windows) < skip + 2:
+        raise MeasureError(f"{len(windows)} holds after cal_done, where {skip} set-up, a dark and a light read are needed")
+    out, vref = column(columns, "out"), column(columns, "vref")
+    (_, dark_start, dark_stop), (_, light_start, light_stop) = windows[skip:skip + 2]
+    dark = window_mean(time, out, dark_start, dark_stop)
+    reference = window_mean(time, vref, dark_start, dark_stop)
+    light = window_mean(time, out, light_start, light_stop)
+    return {
+        "resid_mv": abs(dark - reference) * 1e3,
+        "t_final_us": time_final(columns, level_logic, level_analog) * 1e6,
+        "code": final_code(columns, level_analog),
+        "cal_sat": int(column(columns, "cal_sat")[-1] > level_logic),
+        "dark_v": dark,
+        "light_v": light,
+        "light_mv": (light - dark) * 1e3,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--file", default="channel.txt")
+    parser.add_argument("--skip", type=int, default=1)
+    arguments = parser.parse_args()
+    report(**measure(load(run_folder() / arguments.file), arguments.skip))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,81 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "tests" / "cosim" / "petal_cal_smoke.spice"
+CLOSING = re.compile(r"(?m)^(\d+) passed, (\d+) failed$")
+COSIM_FAULTS = re.compile(r"(?im)^.*(unable to open|mismatched xspice/co-simulator|error|fatal).*$")
+
+
+def run(command, cwd=ROOT, timeout=900):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout,
+                            env=os.environ | {"OMP_NUM_THREADS": "1"})
+    return result.returncode, result.stdout + result.stderr
+
+
+@pytest.fixture(scope="module")
+def vvp():
+    code, output = run(["make", "rtl"])
+    assert code == 0, output[-3000:]
+    path = ROOT / "build" / "rtl" / "petal_cal.vvp"
+    assert path.is_file()
+    return path
+
+
+# LOGIC BENCHES
+
+def test_logic_benches():
+    code, output = run(["make", "logic-test"])
+    assert code == 0, output[-3000:]
+    counts = [(int(passed), int(failed)) for passed, failed in CLOSING.findall(output)]
+    assert len(counts) == 3, output[-3000:]
+    icarus, reset, verilator = counts
+    assert icarus[0] > 400 and icarus[1] == 0
+    assert reset[0] == 6 and reset[1] == 0
+    assert verilator == icarus
+    assert re.search(r"(?m)^unknown outputs: 0$", output)
+
+
+# D_COSIM SMOKE DECK
+
+def run_deck(folder, **params):
+    """Runs the deck as in its own run folder, where $ROOT is the project and the .vvp is linked under a lower-case name."""
+
+    def link(match):
+        place = folder / Path(match[1]).name.lower()
+        place.symlink_to(ROOT / match[1])
+        return f'sim_args=["./{place.name}"'
+
+    text = re.sub(r'sim_args=\["\$ROOT/([^"]+)"', link, DECK.read_text())
+    assert "$ROOT" not in text
+    # The last .param wins in ngspice.
+    overrides = "".join(f".param {name}={value}\n" for name, value in params.items())
+    (folder / "run.spice").write_text(text.replace("\n.control", "\n" + overrides + ".control", 1))
+    # Icarus can hang when d_cosim hands it a file that is not there, hence the time-out.
+    code, output = run(["ngspice", "-b", "run.spice"], cwd=folder, timeout=120)
+    (folder / "run.log").write_text(output)
+    assert code == 0, output[-3000:]
+    faults = COSIM_FAULTS.findall(output)
+    assert not faults, faults
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) (-?[\d.e+-]+)$", output)}
+
+
+@pytest.mark.parametrize("buffer_mv, comparator_mv, vddl, code, sat", [
+    (12, 6, 1.2, 23, 0),
+    (12, -6, 1.2, 23, 0),
+    (12, 6, 1.08, 23, 0),
+    (-21, -6, 1.32, 47, 0),
+    (60, 0, 1.2, 0, 1),
+])
+def test_cosim_smoke(vvp, tmp_path, buffer_mv, comparator_mv, vddl, code, sat):
+    figures = run_deck(tmp_path, offset_buffer=f"{buffer_mv}m", offset_comparator=f"{comparator_mv}m", vddl=vddl)
+    assert figures["final_code"] == code
+    assert figures["held_code"] == code
+    assert figures["cal_sat"] == sat
+    assert 2.8 < figures["t_done_us"] < 4.0
+    if not sat:
+        assert abs(figures["residual_mv"]) <= 1.4
