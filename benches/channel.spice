@@ -3,7 +3,7 @@ petal channel: start-up calibration through petal_cal, then a dark read and a li
 .include channel_parts.inc
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param t_ramp=1u t_valid=1.1u t_release={t_valid+6u}
+.param t_valid=1.1u t_rstn={t_valid+6u}
 .param t_first=11.2u cpd=20f
 
 * SUPPLIES FROM 0 V
@@ -15,18 +15,20 @@ vclkgate clkgate 0 pulse(0 1 50n 1n 1n 49n 100n)
 bclk clk_drv 0 v=v(vddl)*v(clkgate)
 rclk clk_drv clk 1k
 xwireclk clk 0 cparasitic c=20f
-vrstgate_n rstgate_n 0 pwl(0 0 {t_release} 0 {t_release+1n} 1)
+vrstgate_n rstgate_n 0 pwl(0 0 {t_rstn} 0 {t_rstn+1n} 1)
 brst rst_drv 0 v=v(vddl)*v(rstgate_n)
 rrst rst_drv rst_n 1k
 xwirerst rst_n 0 cparasitic c=20f
 
 * READS AFTER CALIBRATION
-* set-up read, dark read, light read
+* Two set-up reads, then a dark read and a light read. pd starts from 0 V, and the first reset
+* pulls vrst down as it charges pd, so the second read brings pd to the level that every later
+* reset leaves.
 .include read_cycle.inc
 
 * PHOTODIODE
 * light only between the dark read and the light read
-vlight light 0 pulse(0 1 {t_first+read_period+t_deselect} 1n 1n 399n 10u)
+vlight light 0 pulse(0 1 {t_first+2*read_period+t_deselect} 1n 1n 399n 10u)
 bphoto pd 0 i={cpd*0.4/0.4u}*v(light)
 cpd pd 0 {cpd}
 
@@ -54,7 +56,7 @@ xbuft4 t4 t4_l vddl 0 sg13g2_buf_1
 xbuft5 t5 t5_l vddl 0 sg13g2_buf_1
 xwirecmp cmp 0 cparasitic c=20f
 
-.tran 0.5n {t_first+3*read_period-10n}
+.tran 0.5n {t_first+4*read_period-10n}
 
 .control
 set wr_singlescale

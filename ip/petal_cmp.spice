@@ -29,19 +29,31 @@ xr2 latp clk vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
 xr3 dp clk vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
 xr4 dn clk vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
 
+* LATCH OUTPUT BUFFERS
+* Buffer both latch outputs with equal inverters. An SR latch on them directly loads them by its
+* state, which gave tens of mV of offset and hysteresis. The low threshold keeps the losing side,
+* which dips to about 1.5 V, from tripping its inverter.
+xbn1 set latn vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1
+xbn2 set latn vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xbp1 rst latp vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1
+xbp2 rst latp vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+
 * SR LATCH
-* NAND pair set by latn falling (pos above neg) and reset by latp falling
-xsa1 q latn vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
-xsa2 q q_b vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
-xsa3 q latn mid_q vss sg13_hv_nmos w=1u l=0.45u ng=1
-xsa4 mid_q q_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xsb1 q_b latp vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
-xsb2 q_b q vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
-xsb3 q_b latp mid_qb vss sg13_hv_nmos w=1u l=0.45u ng=1
-xsb4 mid_qb q vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+* NOR pair, set when pos is above neg, held while the StrongARM resets
+xsa1 mid_q rst vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+xsa2 q q_b mid_q vdda sg13_hv_pmos w=2u l=0.45u ng=1
+xsa3 q rst vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xsa4 q q_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xsb1 mid_qb set vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+xsb2 q_b q mid_qb vdda sg13_hv_pmos w=2u l=0.45u ng=1
+xsb3 q_b set vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xsb4 q_b q vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * SHIFT DOWN TO VDDL
-* The PMOS gate swings above vddl, which only turns it harder off.
-xdp out q_b vddl vddl sg13_hv_pmos w=2u l=0.45u ng=1
-xdn out q_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+* The first PMOS gate swings above vddl, which only turns it harder off. The second stage keeps
+* the 3 V edge's coupling off the logic's input.
+xdp1 out_n q vddl vddl sg13_hv_pmos w=1u l=0.45u ng=1
+xdn1 out_n q vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xdp2 out out_n vddl vddl sg13_hv_pmos w=2u l=0.45u ng=1
+xdn2 out out_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 .ends petal_cmp
