@@ -4,7 +4,11 @@ VERILATOR := verilator --binary --timing --quiet -Wno-ZERODLY -j 2
 
 RTL := rtl/petal_cal.sv
 
-.PHONY: rtl logic-test
+.PHONY: rtl logic-test deps run test forced-offset crossings
+
+PYTHON  := python3
+SIGNOFF := signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # CALIBRATION LOGIC FOR D_COSIM
 rtl: $(BUILD)/rtl/petal_cal.vvp
@@ -27,3 +31,25 @@ $(BUILD)/logic/%.vvp: tests/logic/%.sv $(RTL)
 
 $(BUILD)/logic/verilator/petal_cal_tb: tests/logic/petal_cal_tb.sv $(RTL)
 	$(VERILATOR) --top-module petal_cal_tb -Mdir $(@D) -o petal_cal_tb $^
+
+# PYTHON PACKAGES
+deps: $(BUILD)/.deps
+
+$(BUILD)/.deps: requirements.txt
+	mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# CALIBRATE AND READ AT TT
+run: deps rtl
+	$(SIGNOFF) sim signoff/petal.toml channel --corner tt --samples 0 --out $(BUILD)/run
+	@cat $(BUILD)/run/spec/channel/tt/post.log
+
+# WHAT CI RUNS
+# Each configuration is judged whole; the pending list is printed after every verdict.
+test: deps rtl
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config -j $$(nproc) || status=1; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status

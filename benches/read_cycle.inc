@@ -4,7 +4,7 @@
 * sits on the 10 MHz grid, and the column settles for 300 ns after the pixel reset is released
 * before the sample opens.
 .param read_period=1.4u
-.param t_clamp=300n t_reset=350n t_release=550n t_sample=850n t_deselect=900n
+.param t_clamp=300n t_reset=350n t_release=550n t_sample=850n t_reclamp=900n t_deselect=950n
 
 * ROW DRIVERS
 vselgate selgate 0 pulse(0 1 {t_first} 1n 1n {t_deselect-1n} {read_period})
@@ -17,7 +17,9 @@ xwirerowsel row_sel 0 cparasitic c=50f
 xwirerowrst row_rst_n 0 cparasitic c=50f
 
 * COLUMN TIMING ON VDDL
-vclampgate clampgate 0 pulse(0 1 {t_first} 1n 1n {t_clamp-1n} {read_period})
+* The clamp closes again once the sample has opened, before the row is deselected. Left open, x
+* would follow the column down below vss and the sample switch would leak the hold away.
+vclampgate clampgate 0 pulse(1 0 {t_first+t_clamp} 1n 1n {t_reclamp-t_clamp-1n} {read_period})
 vsamplegate samplegate 0 pulse(0 1 {t_first} 1n 1n {t_sample-1n} {read_period})
 brdclamp rd_clamp 0 v=v(vddl)*v(clampgate)
 brdsample rd_sample 0 v=v(vddl)*v(samplegate)

@@ -16,7 +16,7 @@ vripplel vddl vddl_dc pulse(0 0 0 1n 1n 49n 100n)
 
 * PHOTODIODE
 * a mid-scale level, about 0.4 V on pd, lit between the first read and the measured one
-vlight light 0 pwl(0 0 1.1u 0 1.101u 1 1.5u 1 1.501u 0)
+vlight light 0 pwl(0 0 1.15u 0 1.151u 1 1.55u 1 1.551u 0)
 bphoto pd 0 i={cpd*0.4/0.4u}*v(light)
 cpd pd 0 {cpd}
 * pd floats until the first read resets it

@@ -1,28 +1,30 @@
 .subckt petal_cmp inp inn swap swap_b clk clk_b out vdda vddl vss
 
 * INPUT SWAP
-* Inputs near 1.5 V: both halves of each gate conduct from 3.0 V up.
-xsnp inp swap_b pos vss sg13_hv_nmos w=2u l=0.45u ng=1
-xspp inp swap pos vdda sg13_hv_pmos w=4u l=0.45u ng=2
-xsnn inn swap_b neg vss sg13_hv_nmos w=2u l=0.45u ng=1
-xspn inn swap neg vdda sg13_hv_pmos w=4u l=0.45u ng=2
-xsxp inp swap neg vss sg13_hv_nmos w=2u l=0.45u ng=1
-xsxpp inp swap_b neg vdda sg13_hv_pmos w=4u l=0.45u ng=2
-xsxn inn swap pos vss sg13_hv_nmos w=2u l=0.45u ng=1
-xsxnp inn swap_b pos vdda sg13_hv_pmos w=4u l=0.45u ng=2
+* The pair's kick current flows through these gates at the strobe, and their mismatch does not
+* swap with the inputs. Wide gates keep that drop and its mismatch well under 0.1 mV.
+xsnp inp swap_b pos vss sg13_hv_nmos w=6u l=0.45u ng=2
+xspp inp swap pos vdda sg13_hv_pmos w=12u l=0.45u ng=4
+xsnn inn swap_b neg vss sg13_hv_nmos w=6u l=0.45u ng=2
+xspn inn swap neg vdda sg13_hv_pmos w=12u l=0.45u ng=4
+xsxp inp swap neg vss sg13_hv_nmos w=6u l=0.45u ng=2
+xsxpp inp swap_b neg vdda sg13_hv_pmos w=12u l=0.45u ng=4
+xsxn inn swap pos vss sg13_hv_nmos w=6u l=0.45u ng=2
+xsxnp inn swap_b pos vdda sg13_hv_pmos w=12u l=0.45u ng=4
 
 * STRONGARM
-* tail, triode at clk high
-xmt tail clk vss vss sg13_hv_nmos w=4u l=0.45u ng=2
-* input pair, 12 um^2 each for about 3 mV of pair sigma
-xm1 dp pos tail vss sg13_hv_nmos w=8u l=1.5u ng=4
-xm2 dn neg tail vss sg13_hv_nmos w=8u l=1.5u ng=4
+* Weak tail, about 50 uA at the strobe. It keeps the pair near 0.2 V of overdrive, so the
+* integration gain hides the latch's mismatch, and the tail node and the kick move little.
+xmt tail clk vss vss sg13_hv_nmos w=1u l=3u ng=1
+* input pair, 20 um^2 each for 2.2 mV of pair sigma
+xm1 dp pos tail vss sg13_hv_nmos w=20u l=1u ng=4
+xm2 dn neg tail vss sg13_hv_nmos w=20u l=1u ng=4
 * NMOS latch
-xm3 latn latp dp vss sg13_hv_nmos w=2u l=1u ng=1
-xm4 latp latn dn vss sg13_hv_nmos w=2u l=1u ng=1
+xm3 latn latp dp vss sg13_hv_nmos w=4u l=1u ng=2
+xm4 latp latn dn vss sg13_hv_nmos w=4u l=1u ng=2
 * PMOS latch
-xm5 latn latp vdda vdda sg13_hv_pmos w=2u l=1u ng=1
-xm6 latp latn vdda vdda sg13_hv_pmos w=2u l=1u ng=1
+xm5 latn latp vdda vdda sg13_hv_pmos w=4u l=1u ng=2
+xm6 latp latn vdda vdda sg13_hv_pmos w=4u l=1u ng=2
 * reset of the latch outputs and of the pair's drains, so no decision is remembered
 xr1 latn clk vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
 xr2 latp clk vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1

@@ -40,7 +40,7 @@ def measure(columns, skip=1):
     windows = hold_windows(time, column(columns, "sample"), level_logic, period, after=done[0])
     if len(windows) < skip + 2:
         raise MeasureError(f"{len(windows)} holds after cal_done, where {skip} set-up, a dark and a light read are needed")
-    out, vref = column(columns, "out"), column(columns, "vref")
+    out, vref = column(columns, "out"), column(columns, "reference")
     (_, dark_start, dark_stop), (_, light_start, light_stop) = windows[skip:skip + 2]
     dark = window_mean(time, out, dark_start, dark_stop)
     reference = window_mean(time, vref, dark_start, dark_stop)

@@ -23,7 +23,7 @@ def channel_run(offset, last_edge=3.2e-6, code=45):
     out = np.full_like(time, VREF)
     out[hold_one] = VREF + offset + 0.010 * np.exp(-(time[hold_one] - 4.85e-6) / 30e-9)
     out[hold_two] = VREF + offset + 0.300 * (1 - np.exp(-(time[hold_two] - 6.25e-6) / 30e-9))
-    return {"time": time, "out": out, "vref": np.full_like(time, VREF), "clk": clock,
+    return {"time": time, "out": out, "reference": np.full_like(time, VREF), "clk": clock,
             "rst_n": square(time, 1.0e-6, 9e-6, VDDL), "cal_done": square(time, 3.3e-6, 9e-6, VDDL),
             "cal_sat": np.zeros_like(time),
             "sample": square(time, 4.0e-6, 4.85e-6, VDDL) + square(time, 5.4e-6, 6.25e-6, VDDL),
