@@ -2,7 +2,7 @@ petal cds_lin: chain gain over twelve light levels at a fixed trim code
 
 .include channel_parts.inc
 
-.param t_first=0.2u levels=12
+.param t_first=0.6u levels=12
 .param pd_step=0.11 cpd=20f t_light=400n
 
 * SUPPLIES

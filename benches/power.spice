@@ -2,7 +2,7 @@ petal power: both supplies over one read cycle at a fixed trim code
 
 .include channel_parts.inc
 
-.param t_first=0.2u cpd=20f
+.param t_first=0.6u cpd=20f
 
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
@@ -20,15 +20,15 @@ cpd pd 0 {cpd}
 * comparator output into the logic's input
 ccmp cmp 0 10f
 
-.tran 0.5n 3.0u
+.tran 0.5n 3.4u
 
 .control
 save vdda vddl i(vdda) i(vddl)
 run
 let pa = -v(vdda)*i(vdda)
 let pl = -v(vddl)*i(vddl)
-meas tran pa_avg avg pa from=1.6u to=3.0u
-meas tran pl_avg avg pl from=1.6u to=3.0u
+meas tran pa_avg avg pa from=2.0u to=3.4u
+meas tran pl_avg avg pl from=2.0u to=3.4u
 let p_mw = 1000*(pa_avg+pl_avg)
 let p_vdda_mw = 1000*pa_avg
 let p_vddl_mw = 1000*pl_avg

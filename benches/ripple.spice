@@ -2,7 +2,7 @@ petal ripple: one read at a fixed trim code under 100 mV p-p square ripple on ea
 
 .include channel_parts.inc
 
-.param t_first=0.2u cpd=20f
+.param t_first=0.6u cpd=20f
 
 * SUPPLIES WITH RIPPLE
 * Each ripple source starts flat; the control block below sets its amplitude and phase per run.
@@ -16,7 +16,7 @@ vripplel vddl vddl_dc pulse(0 0 0 1n 1n 49n 100n)
 
 * PHOTODIODE
 * a mid-scale level, about 0.4 V on pd, lit between the first read and the measured one
-vlight light 0 pwl(0 0 1.15u 0 1.151u 1 1.55u 1 1.551u 0)
+vlight light 0 pwl(0 0 1.55u 0 1.551u 1 1.95u 1 1.951u 0)
 bphoto pd 0 i={cpd*0.4/0.4u}*v(light)
 cpd pd 0 {cpd}
 * pd floats until the first read resets it
@@ -26,7 +26,7 @@ cpd pd 0 {cpd}
 ccmp cmp 0 10f
 
 * The run ends just before the next read would close the sample switch again.
-.tran 0.5n 2.99u
+.tran 0.5n 3.39u
 
 .control
 set wr_singlescale
