@@ -17,7 +17,8 @@ vdda vdda 0 {vdd}
 vref vref 0 1.5
 
 * CHAIN DURING THE SAMPLE PHASE
-* pd sits at a mid-scale level; its reset noise is left out. Clamp open, sample closed.
+* pd sits at a mid-scale level; its reset noise is left out. Clamp open, sample closed. The hold
+* node is taken, so the sample switch and Ch band-limit what the CDS stores.
 vpd pd 0 2.3 ac 1
 xpixel pd col vdda vdda vrst1 vdda 0 petal_pixel
 xsink col vbn1 vbnc1 0 petal_sink
@@ -31,7 +32,7 @@ xbias1 vref vbn1 vbnc1 vbp1 vbpc1 vbdac1 vrst1 vdda 0 petal_bias
 xload1 out1 0 cap_cmim w=57.74u l=57.74u
 
 * BUFFER AND TRIM DAC INTO 5 PF
-vin in2 0 1.8
+vin in2 0 1.8 ac 1
 xbuf2 in2 out2 trima2 trimb2 vbn2 vbnc2 vbp2 vbpc2 vdda 0 petal_buf
 xdac2 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0 trima2 trimb2 vbdac2 vbnc2 vdda 0 petal_tdac
 xbias2 vref vbn2 vbnc2 vbp2 vbpc2 vbdac2 vrst2 vdda 0 petal_bias
@@ -39,7 +40,7 @@ xload2 out2 0 cap_cmim w=57.74u l=57.74u
 
 * CLAMP OPENING
 * x sees Cc to the follower and Ch through the closed sample switch: four units and one, in parallel
-vk1 k1 0 0
+vk1 k1 0 0 ac 1
 rk1 k1 xk1 1k
 xk1cc1 xk1 0 cap_cmim w=25.82u l=25.82u
 xk1cc2 xk1 0 cap_cmim w=25.82u l=25.82u
@@ -47,24 +48,10 @@ xk1cc3 xk1 0 cap_cmim w=25.82u l=25.82u
 xk1cc4 xk1 0 cap_cmim w=25.82u l=25.82u
 xk1ch xk1 0 cap_cmim w=25.82u l=25.82u
 
-* SAMPLE OPENING
-* the switch's noise charges Cc and Ch in series; hold keeps its share
-vk2 k2 0 0
-xk2cc1 xk2 k2 cap_cmim w=25.82u l=25.82u
-xk2cc2 xk2 k2 cap_cmim w=25.82u l=25.82u
-xk2cc3 xk2 k2 cap_cmim w=25.82u l=25.82u
-xk2cc4 xk2 k2 cap_cmim w=25.82u l=25.82u
-rk2 xk2 hk2 1k
-xk2ch hk2 0 cap_cmim w=25.82u l=25.82u
-rk2dc xk2 0 1g noisy=0
-
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 5 1 10k
-let gain = mag(v(hold)/v(lsf))
-wrdata noise_gain.txt gain
-noise v(lsf) vpd dec 40 1 10g
+noise v(hold) vpd dec 40 1 10g
 setplot noise1
 wrdata noise_chain.txt onoise_spectrum
 noise v(out2) vin dec 40 1 10g
@@ -73,8 +60,5 @@ wrdata noise_buffer.txt onoise_spectrum
 noise v(xk1) vk1 dec 40 1 100g
 setplot noise5
 wrdata noise_clamp.txt onoise_spectrum
-noise v(hk2) vk2 dec 40 1 100g
-setplot noise7
-wrdata noise_sample.txt onoise_spectrum
 .endc
 .end

@@ -28,14 +28,12 @@ def double_sampling(gap):
 
 
 def read_noise(folder, gap):
-    gain = column(load(folder / "noise_gain.txt"), "gain")[0]
-    if not 0 < gain < 1:
-        raise MeasureError(f"a CDS gain of {gain:g} is not a capacitive divider's")
-    chain = integrated(*spectrum(load(folder / "noise_chain.txt")), double_sampling(gap)) * gain ** 2
+    """The chain as the hold node sees it while the sample switch is closed, sampled twice, then the
+    clamp's kT/C frozen on x and the buffer. The sample switch's own noise is in the chain term and
+    so counts twice, which errs high."""
     terms = {
-        "chain": chain,
+        "chain": integrated(*spectrum(load(folder / "noise_chain.txt")), double_sampling(gap)),
         "clamp": integrated(*spectrum(load(folder / "noise_clamp.txt"))),
-        "sample": integrated(*spectrum(load(folder / "noise_sample.txt"))),
         "buffer": integrated(*spectrum(load(folder / "noise_buffer.txt"))),
     }
     return float(np.sqrt(sum(terms.values()))), terms

@@ -36,20 +36,30 @@ def write_spectrum(path, writer, frequency, density):
 def test_terms_add_in_power(tmp_path, writer):
     kt_c = BOLTZMANN * 300 / 1e-12
     frequency, flat = single_pole(np.sqrt(4 * kt_c * 1e-9), 1 / (2 * np.pi * 1e-9))
-    for name in ("chain", "clamp", "sample", "buffer"):
+    for name in ("chain", "clamp", "buffer"):
         write_spectrum(tmp_path / f"noise_{name}.txt", writer, frequency, flat)
-    writer(tmp_path / "noise_gain.txt", {"frequency": np.array([1.0, 10.0]), "gain": np.array([0.5, 0.5])})
     total, terms = read_noise(tmp_path, 550e-9)
     assert terms["clamp"] == pytest.approx(kt_c, rel=0.02)
-    assert terms["chain"] == pytest.approx(2 * 0.25 * kt_c, rel=0.03)
-    assert total == pytest.approx(np.sqrt(3.5 * kt_c), rel=0.02)
+    assert terms["chain"] == pytest.approx(2 * kt_c, rel=0.03)
+    assert total == pytest.approx(np.sqrt(4 * kt_c), rel=0.02)
 
 
-def test_gain_above_one_fails(tmp_path, writer):
+def test_chain_counts_double_and_the_others_once(tmp_path, writer):
+    frequency, flat = single_pole(1e-8, 50e6)
+    quiet = flat * 1e-3
+    for name, density in (("chain", flat), ("clamp", quiet), ("buffer", quiet)):
+        write_spectrum(tmp_path / f"noise_{name}.txt", writer, frequency, density)
+    single = integrated(frequency, flat)
+    assert read_noise(tmp_path, 550e-9)[1]["chain"] == pytest.approx(2 * single, rel=0.03)
+    for name, density in (("chain", quiet), ("clamp", flat), ("buffer", quiet)):
+        write_spectrum(tmp_path / f"noise_{name}.txt", writer, frequency, density)
+    assert read_noise(tmp_path, 550e-9)[0] ** 2 == pytest.approx(single, rel=0.01)
+
+
+def test_negative_density_fails(tmp_path, writer):
     frequency, flat = single_pole(1e-8, 1e6)
-    for name in ("chain", "clamp", "sample", "buffer"):
-        write_spectrum(tmp_path / f"noise_{name}.txt", writer, frequency, flat)
-    writer(tmp_path / "noise_gain.txt", {"frequency": np.array([1.0, 10.0]), "gain": np.array([1.5, 1.5])})
+    for name in ("chain", "clamp", "buffer"):
+        write_spectrum(tmp_path / f"noise_{name}.txt", writer, frequency, -flat if name == "buffer" else flat)
     with pytest.raises(MeasureError):
         read_noise(tmp_path, 550e-9)
 
@@ -57,6 +67,5 @@ def test_gain_above_one_fails(tmp_path, writer):
 def test_missing_term_fails(tmp_path, writer):
     frequency, flat = single_pole(1e-8, 1e6)
     write_spectrum(tmp_path / "noise_chain.txt", writer, frequency, flat)
-    writer(tmp_path / "noise_gain.txt", {"frequency": np.array([1.0, 10.0]), "gain": np.array([0.5, 0.5])})
     with pytest.raises(MeasureError):
         read_noise(tmp_path, 550e-9)
