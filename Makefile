@@ -4,7 +4,7 @@ VERILATOR := verilator --binary --timing --quiet -Wno-ZERODLY -j 2
 
 RTL := rtl/petal_cal.sv
 
-.PHONY: rtl logic-test deps run test forced-offset crossings
+.PHONY: rtl logic-test deps run test forced-offset
 
 PYTHON  := python3
 SIGNOFF := signoff
@@ -53,3 +53,14 @@ test: deps rtl
 	  $(SIGNOFF) run $$config -j $$(nproc) || status=1; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# OUTSIDE CI: CALIBRATION AGAINST A LARGE FORCED OFFSET
+# The case patch goes into a copy of the tracked tree, never into the product.
+forced-offset: deps rtl
+	rm -rf $(BUILD)/forced_offset
+	mkdir -p $(BUILD)/forced_offset/build/rtl
+	git ls-files -z | xargs -0 cp --parents -t $(BUILD)/forced_offset
+	cp $(BUILD)/rtl/petal_cal.vvp $(BUILD)/forced_offset/build/rtl/
+	cd $(BUILD)/forced_offset && patch -p1 < tests/cases/forced_offset.patch
+	cd $(BUILD)/forced_offset && $(SIGNOFF) sim signoff/petal.toml channel --corner tt --samples 0 --out build/run
+	@cat $(BUILD)/forced_offset/build/run/spec/channel/tt/post.log

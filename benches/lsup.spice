@@ -13,8 +13,7 @@ xw_in in 0 cparasitic c=5f
 
 xdut in out out_b vdda vddl 0 petal_lsup
 
-* LOAD
-* out and out_b each drive a CMOS transmission gate like the comparator's clock or a DAC switch gate, plus wire
+* TRANSMISSION-GATE LOAD AND WIRE
 xgn load_a out load_b 0 sg13_hv_nmos w=4u l=0.45u ng=2
 xgp load_a out_b load_b vdda sg13_hv_pmos w=8u l=0.45u ng=4
 rla load_a 0 1meg

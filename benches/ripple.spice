@@ -40,7 +40,7 @@ foreach phase 0 1 2 3 4 5 6 7
   let delay = $phase * 12.5e-9
   alter @vripplea[pulse] = [ -0.05 0.05 $&delay 1n 1n 49n 100n ]
   run
-  wrdata ripple_vdda_$phase.txt v(out) v(sample) v(vddl)
+  wrdata ripple_vdda_{$phase}.txt v(out) v(sample) v(vddl)
   destroy all
 end
 alter @vripplea[pulse] = [ 0 0 0 1n 1n 49n 100n ]
@@ -49,7 +49,7 @@ foreach phase 0 1 2 3 4 5 6 7
   let delay = $phase * 12.5e-9
   alter @vripplel[pulse] = [ -0.05 0.05 $&delay 1n 1n 49n 100n ]
   run
-  wrdata ripple_vddl_$phase.txt v(out) v(sample) v(vddl)
+  wrdata ripple_vddl_{$phase}.txt v(out) v(sample) v(vddl)
   destroy all
 end
 .endc

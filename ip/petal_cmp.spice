@@ -25,7 +25,8 @@ xm4 latp latn dn vss sg13_hv_nmos w=4u l=1u ng=2
 * PMOS latch
 xm5 latn latp vdda vdda sg13_hv_pmos w=4u l=1u ng=2
 xm6 latp latn vdda vdda sg13_hv_pmos w=4u l=1u ng=2
-* reset of the latch outputs and of the pair's drains, so no decision is remembered
+* Reset of the latch outputs and of the pair's drains, so no decision is remembered. Small, they
+* only need to precharge 20 fF within the 50 ns low phase.
 xr1 latn clk vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
 xr2 latp clk vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
 xr3 dp clk vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
@@ -41,7 +42,8 @@ xbp1 rst latp vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1
 xbp2 rst latp vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 * SR LATCH
-* NOR pair, set when pos is above neg, held while the StrongARM resets
+* NOR pair, set when pos is above neg and held while the StrongARM resets; minimum devices, its
+* load is isolated from the latch
 xsa1 mid_q rst vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
 xsa2 q q_b mid_q vdda sg13_hv_pmos w=2u l=0.45u ng=1
 xsa3 q rst vss vss sg13_hv_nmos w=1u l=0.45u ng=1

@@ -14,6 +14,7 @@ xmpl hi_b hi vdda vdda sg13_hv_pmos w=0.3u l=1u ng=1
 xmpr hi hi_b vdda vdda sg13_hv_pmos w=0.3u l=1u ng=1
 
 * OUTPUT DRIVERS ON VDDA
+* sized for about 50 fF of gate and wire in under 1 ns
 xmpo out hi_b vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
 xmno out hi_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmpb out_b hi vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
