@@ -26,7 +26,7 @@ cpd pd 0 {cpd}
 ccmp cmp 0 10f
 
 * The run ends just before the next read would close the sample switch again.
-.tran 0.5n 3.39u
+.tran 1n 3.39u
 
 .control
 set wr_singlescale
