@@ -44,7 +44,9 @@ save out ramp_src vref_src vdda vddl vdda#branch
 
 * Each swap state gets a coarse pass (+-30 mV, 2 mV a decision) that centres a fine pass
 * (+-2.5 mV, 0.1 mV a decision). Every pass ramps up, then down, after 0.3 us at its start.
-* The delay is taken at the fine trips, where the overdrive is under 0.1 mV.
+* The delay is taken at the fine trips, where the overdrive is under 0.1 mV, from the logic
+* clock's 50% point to out at half vddl. Measures get new names in each pass because a failed
+* measure keeps its old value.
 set hold = 0.3u
 set up_end = 5.3u
 set down_end = 10.3u
@@ -90,10 +92,10 @@ alter @vswap[dc] = $vl
 alter @vramp[pwl] = [ 0 -30m $hold -30m $coarse_up_end 30m $coarse_down_end -30m ]
 tran 5n $coarse_down_end
 let dif = v(ramp_src) - v(vref_src)
-meas tran c_up find dif when v(out)=$half fall=1 td=$hold
-meas tran c_down find dif when v(out)=$half rise=1 td=$coarse_up_end
-let lo = (c_up + c_down)/2 - 2.5m
-let hi = (c_up + c_down)/2 + 2.5m
+meas tran cs_up find dif when v(out)=$half fall=1 td=$hold
+meas tran cs_down find dif when v(out)=$half rise=1 td=$coarse_up_end
+let lo = (cs_up + cs_down)/2 - 2.5m
+let hi = (cs_up + cs_down)/2 + 2.5m
 set lo = $&lo
 set hi = $&hi
 alter @vramp[pwl] = [ 0 $lo $hold $lo $up_end $hi $down_end $lo ]
@@ -103,8 +105,8 @@ meas tran up_high find dif when v(out)=$half fall=1 td=$hold
 meas tran down_high find dif when v(out)=$half rise=1 td=$up_end
 meas tran t_up_high when v(out)=$half fall=1 td=$hold
 meas tran t_down_high when v(out)=$half rise=1 td=$up_end
-meas tran out_max max v(out) from=$hold to=$down_end
-meas tran out_min min v(out) from=$hold to=$down_end
+meas tran outs_max max v(out) from=$hold to=$down_end
+meas tran outs_min min v(out) from=$hold to=$down_end
 
 * FIGURES
 let vos_mv = 1000*$vos
@@ -113,7 +115,7 @@ let residual_mv = (vos_mv + vos_swap_mv)/2
 let hyst_mv = 1000*max($hyst, up_high - down_high)
 let delay_high = max(t_up_high - 50.5n - 100n*floor((t_up_high - 50.5n)/100n), t_down_high - 50.5n - 100n*floor((t_down_high - 50.5n)/100n))
 let t_decide_ns = 1e9*max($delay, delay_high)
-let swing_mv = 1000*min($swing, min(out_max - 0.9*$vl, 0.1*$vl - out_min))
+let swing_mv = 1000*min($swing, min(outs_max - 0.9*$vl, 0.1*$vl - outs_min))
 let idda_ua = $idda_ua
 echo "vos_mv = $&vos_mv"
 echo "vos_swap_mv = $&vos_swap_mv"

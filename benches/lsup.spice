@@ -50,7 +50,7 @@ meas tran outb_high find v(out_b) at=219n
 let high = min(out_high, outb_high)
 let low = max(out_low, outb_low)
 let swing_mv = 1000*min(high - 0.9*top, 0.1*top - low)
-let flips = (swing_mv > 0) * (delay_ns < 10)
+let flips = (swing_mv gt 0) * (delay_ns lt 10)
 
 echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
