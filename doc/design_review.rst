@@ -52,11 +52,11 @@ the test or run that covers it. Figures are from schematic runs named in the REA
      - The floating hold node follows the trim through the pair's Cgs during calibration only.
      - serious
      - Dark sample at code 32, Ch 1 pF, coupling 0.45% of the output move.
-     - residual_offset; the forced-offset channel run (make forced-offset)
+     - residual_offset; make forced-offset (code 8, 0.78 mV at tt, outside CI)
    * - 8
      - Calibration can start before the bias or the supplies are up.
      - serious
-     - Reset release at least 6 us after both supplies are valid; bias starts within 0.8 us.
+     - Reset release at least 6 us after both supplies are valid; the bias settles within 0.9 us.
      - channel bench from ramped supplies; bias_startup at ramps of 1 and 100 us
    * - 9
      - The dark sample takes whatever the column carries, so a selected row or a row reset

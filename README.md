@@ -29,11 +29,43 @@ d_cosim on Icarus.
 
 ## Results
 
-All figures are from schematic netlists (no layout is drawn yet) with the kit's estimated junction
-areas and our estimated wire loads. Each names the `signoff sim` run that made it; `BENCH CORNER`
-below means `signoff sim signoff/petal.toml BENCH --corner CORNER`.
+All figures below come from one run of `signoff run signoff/petal.toml` (the CI run of `make test`
+on a clean clone of commit 6c50e46) on schematic netlists: no layout is drawn yet, so rows that
+the specification sets on extracted transistors are met on the schematic only. Junction areas
+are the kit's estimates and wire loads are our own. A bench can be rerun alone with
+`signoff sim signoff/petal.toml BENCH --corner CORNER`.
 
-RESULTS_TABLE
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| residual offset, no mismatch | 3 mV max | 0.75 | 0.64 | 0.06 | channel |
+| residual offset, worst of 8 seeds | 3 mV max | 0.94 | 1.20 | 0.87 | channel |
+| final code held after reset release | 4 us max | 2.75 | 2.75 | 2.95 | channel |
+| CDS linear range, gain error within 2% | 0.6 V min | | 0.76 | | cds_lin |
+| ripple, 100 mV p-p 10 MHz, worst phase | 10 mV max | 2.51 | 2.40 | 2.70 | ripple |
+| settling of a 0.5 V step to 1 mV | 200 ns max | 80.6 | 86.3 | 71.2 | settle |
+| read noise, estimate from .noise | 600 uV max (350 stretch) | 158 | 135 | 183 | noise |
+| power, both supplies, read cycle | 2.4 mW max | 1.07 | | | power |
+| comparator offset, sigma of 20 seeds | 8 mV max | 2.67 | 2.72 | 2.65 | cmp_os |
+| trim reach | 40 mV min | 43.5 | 44.1 | 43.5 | trim |
+| buffer phase margin with 5 pF | 60 deg min | 85.1 | 85.5 | 84.6 | loop |
+| bias start-up, 1 us ramp (100 us ramp) | 5 us max | 0.76 (0) | 0.81 (0) | 0.67 (0) | startup |
+| model against transistors, CDS gain | 1% max | not built | | | model |
+| logic bench failures, unknown outputs after reset | 0 | not built | | | logic |
+| logic slack at slow and fast corners, violations | 0 ns min, 0 | not built | | | flow |
+
+The project adds rows of its own for the supply crossings that no locked corner pairs, and for
+the part of the comparator's offset that the swap leaves:
+
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| up-shifter delay, worst edge | 5 ns max | 1.65 | 2.20 | 1.48 | lsup |
+| up-shifter delay, vdda 3.6 V at ss, 3.0 V at ff | 5 ns max | | 2.10 | 1.67 | lsup |
+| comparator decision from the clock edge | 40 ns max | 8.25 | 7.30 | 10.7 | cmp_os |
+| comparator decision, vdda 3.0 V with vddl 1.32 V | 40 ns max | | 6.35 | | cmp_os |
+| offset left by the swap, every one of 20 seeds | 0.3 mV max | 0.18 | 0.15 | 0.20 | cmp_os |
+
+In the same run at tt, the calibration ends at code 31, the dark read sits 0.75 mV under VREF,
+and a light pulse of 8 fC on pd (20 nA for 0.4 us) reads 254 mV above the dark level.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 

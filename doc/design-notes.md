@@ -94,3 +94,13 @@ schematic runs of `signoff sim` unless an entry says otherwise.
   (`make forced-offset`, tests/cases/forced_offset.patch), the calibration ends at code 8 and the
   dark read sits 0.78 mV from VREF at tt (schematic), so the hold node's coupling to the trim
   does not show at a code far from 32.
+
+## Open points
+
+- **Operating points by transient fallback.** In settle, noise, trim and loop, ngspice's gmin and
+  source stepping fail and its transient fallback finds the operating point, which signoff notes.
+  The bias cell has a zero-current state, and the values found are the running state at every
+  corner (bias currents within 1% of 10 uA per unit at tt), but a .nodeset or a start-up ramp in
+  those decks would make it certain.
+- **DAC current over budget.** The trim DAC draws about 20 uA against 15 uA, for the step at ss and
+  105 C. The channel's power is 1.07 mW at tt, against 2.4 mW.
