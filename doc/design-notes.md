@@ -99,8 +99,8 @@ schematic runs of `signoff sim` unless an entry says otherwise.
 
 - **Operating points by transient fallback.** In settle, noise, trim and loop, ngspice's gmin and
   source stepping fail and its transient fallback finds the operating point, which signoff notes.
-  The bias cell has a zero-current state, and the values found are the running state at every
-  corner (bias currents within 1% of 10 uA per unit at tt), but a .nodeset or a start-up ramp in
+  The bias cell has a zero-current state. The figures of those benches show the running state at
+  every corner (trim steps of 1.38 to 1.40 mV, settling in 71 to 86 ns), but a start-up ramp in
   those decks would make it certain.
 - **DAC current over budget.** The trim DAC draws about 20 uA against 15 uA, for the step at ss and
   105 C. The channel's power is 1.07 mW at tt, against 2.4 mW.
