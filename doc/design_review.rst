@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was broken down by hand before any design work, and a second reading of the plan and the
-specification added five cases (R1 to R5 below). Every case that held is listed with its fix and
-the test or run that covers it. Figures are from schematic runs named in the README's results.
+The faults below were found in the channel's plan before design work, by reading it against the
+specification and recomputing its budgets without simulation. A second reading added the cases R1
+to R5. Each case that held is listed with its fix and the test or run that covers it. Figures are
+from the schematic run named in the README's results.
 
 .. list-table::
    :header-rows: 1
