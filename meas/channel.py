@@ -1,7 +1,5 @@
 import argparse
 
-import numpy as np
-
 from meas.wave import (MeasureError, clock_period, column, crossings, hold_windows, load, report, run_folder,
                        window_mean)
 
@@ -40,10 +38,10 @@ def measure(columns, skip=1):
     windows = hold_windows(time, column(columns, "sample"), level_logic, period, after=done[0])
     if len(windows) < skip + 2:
         raise MeasureError(f"{len(windows)} holds after cal_done, where {skip} set-up, a dark and a light read are needed")
-    out, vref = column(columns, "out"), column(columns, "reference")
+    out, source = column(columns, "out"), column(columns, "reference")
     (_, dark_start, dark_stop), (_, light_start, light_stop) = windows[skip:skip + 2]
     dark = window_mean(time, out, dark_start, dark_stop)
-    reference = window_mean(time, vref, dark_start, dark_stop)
+    reference = window_mean(time, source, dark_start, dark_stop)
     light = window_mean(time, out, light_start, light_stop)
     return {
         "resid_mv": abs(dark - reference) * 1e3,
