@@ -96,7 +96,8 @@ the channel with about 30 mV of buffer offset planted in a copy of the tree (out
 
 Three conditions must hold at the release of `rst_n`:
 
-- Both supplies have been valid for at least 6 us (the bias starts within 1 us).
+- Both supplies have been valid for at least 6 us. The bias settles within 0.81 us of a 1 us ramp
+  (startup bench, schematic, in the run of the results above).
 - No row is selected.
 - No row reset toggles until `cal_done` rises.
 
