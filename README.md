@@ -29,11 +29,11 @@ d_cosim on Icarus.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/petal.toml` (the CI run of `make test`
-on a clean clone of commit 1dd046a, which gave the same figures as the run of 6c50e46) on schematic netlists: no layout is drawn yet, so rows that
-the specification sets on extracted transistors are met on the schematic only. Junction areas
-are the kit's estimates and wire loads are our own. A bench can be rerun alone with
-`signoff sim signoff/petal.toml BENCH --corner CORNER`.
+All figures below come from one run of `signoff run signoff/petal.toml`: the CI run of `make test`
+on a clean clone of commit 1dd046a, which gave the same figures as the run of 6c50e46. They are
+from schematic netlists. No layout is drawn yet, so rows that the specification sets on extracted
+transistors are met on the schematic only. Junction areas are the kit's estimates and wire loads
+are our own. A bench can be rerun alone with `signoff sim signoff/petal.toml BENCH --corner CORNER`.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
