@@ -2,32 +2,32 @@
 
 * BETA MULTIPLIER
 * 10 uA unit, the diode that defines vbn
-xm1 n1 vbn vss vss sg13_hv_nmos w=2u l=2u ng=1
+xm1 n1 vbn vss vss sg13_hv_nmos w=8u l=2u ng=2
 * cascode unit, diode taken from its drain (wide swing)
-xm1c vbn vbnc n1 vss sg13_hv_nmos w=2u l=1u ng=1
+xm1c vbn vbnc n1 vss sg13_hv_nmos w=8u l=1u ng=2
 * five units at the unit's current, so gm = 1.1 / R
-xm2 n2 vbn src vss sg13_hv_nmos w=10u l=2u ng=5
-xm2c vbp vbnc n2 vss sg13_hv_nmos w=10u l=1u ng=5
+xm2 n2 vbn src vss sg13_hv_nmos w=40u l=2u ng=10
+xm2c vbp vbnc n2 vss sg13_hv_nmos w=40u l=1u ng=10
 * PMOS units of the convention
-xm3 p1 vbp vdda vdda sg13_hv_pmos w=6u l=2u ng=1
-xm3c vbn vbpc p1 vdda sg13_hv_pmos w=6u l=1u ng=1
+xm3 p1 vbp vdda vdda sg13_hv_pmos w=24u l=2u ng=4
+xm3c vbn vbpc p1 vdda sg13_hv_pmos w=24u l=1u ng=4
 * 10 uA PMOS unit, the diode that defines vbp
-xm4 p2 vbp vdda vdda sg13_hv_pmos w=6u l=2u ng=1
-xm4c vbp vbpc p2 vdda sg13_hv_pmos w=6u l=1u ng=1
+xm4 p2 vbp vdda vdda sg13_hv_pmos w=24u l=2u ng=4
+xm4c vbp vbpc p2 vdda sg13_hv_pmos w=24u l=1u ng=4
 * 3 resistor units, same 100 um segment as the DAC reference so the trim step is a ratio
-xrb src vss vss rsil w=1u l=100u b=29
+xrb src vss vss rsil w=1u l=100u b=16
 
 * CASCODE GATES
 * PMOS unit feeding the vbnc diode
-xm5 p5 vbp vdda vdda sg13_hv_pmos w=6u l=2u ng=1
-xm5c vbnc vbpc p5 vdda sg13_hv_pmos w=6u l=1u ng=1
+xm5 p5 vbp vdda vdda sg13_hv_pmos w=24u l=2u ng=4
+xm5c vbnc vbpc p5 vdda sg13_hv_pmos w=24u l=1u ng=4
 * W/L a third of the unit's, vbnc a saturation voltage above the unit's gate drive
-xm6 vbnc vbnc vss vss sg13_hv_nmos w=1u l=3u ng=1
+xm6 vbnc vbnc vss vss sg13_hv_nmos w=1.3u l=2u ng=1
 * NMOS unit feeding the vbpc diode
-xm7 n7 vbn vss vss sg13_hv_nmos w=2u l=2u ng=1
-xm7c vbpc vbnc n7 vss sg13_hv_nmos w=2u l=1u ng=1
+xm7 n7 vbn vss vss sg13_hv_nmos w=8u l=2u ng=2
+xm7c vbpc vbnc n7 vss sg13_hv_nmos w=8u l=1u ng=2
 * W/L a third of the PMOS unit's
-xm8 vbpc vbpc vdda vdda sg13_hv_pmos w=2u l=2u ng=1
+xm8 vbpc vbpc vdda vdda sg13_hv_pmos w=4u l=2u ng=1
 
 * START-UP
 * long L keeps the pull-up at about 2 uA
@@ -46,7 +46,7 @@ xo2 og vref ot vss sg13_hv_nmos w=4u l=2u ng=2
 xo3 ob ob vdda vdda sg13_hv_pmos w=6u l=2u ng=1
 xo4 og ob vdda vdda sg13_hv_pmos w=6u l=2u ng=1
 * 10 uA unit tail
-xo5 ot vbn vss vss sg13_hv_nmos w=2u l=2u ng=1
+xo5 ot vbn vss vss sg13_hv_nmos w=8u l=2u ng=2
 * 2 pF Miller capacitor and 3 resistor units to move its zero into the left half plane
 xcc og cz cap_cmim w=37u l=37u
 xrz cz xref vss rsil w=1u l=100u b=29
@@ -64,12 +64,15 @@ xmd nd vbdac vss vss sg13_hv_nmos w=6u l=4u ng=6
 xmdc vbdac vbnc nd vss sg13_hv_nmos w=6u l=1u ng=6
 
 * PIXEL RESET LEVEL
-* 12 DAC units, a quarter of the reference current
-xmr nr vbdac vss vss sg13_hv_nmos w=12u l=4u ng=12
-xmrc vrst vbnc nr vss sg13_hv_nmos w=12u l=1u ng=12
-* 14 resistor units as in the reference, so vrst sits VREF / 4 under vdda
-xrv vdda vrst vss rsil w=1u l=100u b=139
-* 1 pF to vdda, recharges the photodiode at reset
-xcr vrst vdda cap_cmim w=25u l=25u
+* A full-scale reset draws about 25 fC from vrst. The divider's 10 kohm with 2 pF settles that in
+* about 20 ns, so vrst is back well before the reset releases.
+* 120 DAC units, 2.5 times the reference current
+xmr nr vbdac vss vss sg13_hv_nmos w=120u l=4u ng=120
+xmrc vrst vbnc nr vss sg13_hv_nmos w=120u l=1u ng=120
+* 1.4 resistor units against the reference's 14, so vrst sits VREF / 4 under vdda
+xrv vdda vrst vss rsil w=1u l=100u b=13
+* 2 pF to vdda, so vrst follows the supply and a reset dips it by about 12 mV
+xcr1 vrst vdda cap_cmim w=25.82u l=25.82u
+xcr2 vrst vdda cap_cmim w=25.82u l=25.82u
 
 .ends petal_bias
