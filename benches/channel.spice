@@ -1,13 +1,16 @@
-petal channel: start-up calibration through petal_cal, then a dark read and a light read
+petal channel: start-up calibration through petal_cal, then a dark, a full-scale and a dark read
 
 .include channel_parts.inc
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param t_valid=1.1u t_rstn={t_valid+6u}
 .param t_first=11.2u cpd=20f
 
 * SUPPLIES FROM 0 V
-vdda vdda 0 pwl(0 0 0.1u 0 {t_valid} {vdd})
+* ripple is a square wave on vdda, peak to peak, synchronous with the clock, rising ripple_delay
+* after a falling clock edge. At 0 it only adds breakpoints where the clock has them already.
+.param ripple=0 ripple_delay=0
+vddaramp vdda_ramp 0 pwl(0 0 0.1u 0 {t_valid} {vdd})
+vripple vdda vdda_ramp pulse({-ripple/2} {ripple/2} {ripple_delay} 1n 1n 49n 100n)
 vddl vddl 0 pwl(0 0 0.1u 0 {t_valid} {vddl})
 
 * CLOCK AND RESET ON VDDL
@@ -21,15 +24,15 @@ rrst rst_drv rst_n 1k
 xwirerst rst_n 0 cparasitic c=20f
 
 * READS AFTER CALIBRATION
-* Two set-up reads, then a dark read and a light read. pd starts from 0 V, and the first reset
-* pulls vrst down as it charges pd, so the second read brings pd to the level that every later
-* reset leaves.
+* Two set-up reads, a dark read, a full-scale read and a dark read again. pd starts from 0 V, and
+* the first reset pulls vrst down as it charges pd, so the second read brings pd to the level that
+* every later reset leaves. The last read shows what a full-scale reset leaves behind.
 .include read_cycle.inc
 
 * PHOTODIODE
-* light only between the dark read and the light read
+* light only between the dark read and the full-scale read, 0.95 V on pd
 vlight light 0 pulse(0 1 {t_first+2*read_period+t_deselect} 1n 1n 399n 10u)
-bphoto pd 0 i={cpd*0.4/0.4u}*v(light)
+bphoto pd 0 i={cpd*0.95/0.4u}*v(light)
 cpd pd 0 {cpd}
 
 * CALIBRATION LOGIC
@@ -56,7 +59,7 @@ xbuft4 t4 t4_l vddl 0 sg13g2_buf_1
 xbuft5 t5 t5_l vddl 0 sg13g2_buf_1
 xwirecmp cmp 0 cparasitic c=20f
 
-.tran 0.5n {t_first+4*read_period-10n}
+.tran 2n {t_first+5*read_period-10n}
 
 .control
 set wr_singlescale

@@ -1,28 +1,38 @@
 * One read every read_period from t_first: signal first, then reset. The first read only sets pd
-* up the way every later read leaves it. Row lines come from drivers on vdda and the column timing
-* (rd_clamp, rd_sample) from logic on vddl, so each high level follows its own supply. Every edge
-* sits on the 10 MHz grid.
+* up the way every later read leaves it. Every edge sits on the 10 MHz grid.
 *
 * The row is selected 400 ns before its read, 50 ns after the previous row lets go, as in a rolling
-* readout, so the column and Cc settle for 700 ns before the clamp opens. The column settles for
-* 300 ns after the pixel reset is released before the sample opens.
+* readout. The clamp opens exactly six clock periods before the sample, so a ripple synchronous with
+* the clock is at the same phase in both samples and cancels. The column settles for 300 ns after
+* the pixel reset is released before the sample opens.
 .param read_period=1.4u
-.param t_select=400n t_clamp=300n t_reset=350n t_release=550n t_sample=850n t_reclamp=900n t_deselect=950n
+.param t_select=400n t_clamp=250n t_reset=350n t_release=550n t_sample=850n t_reclamp=900n t_deselect=950n
 
-* ROW DRIVERS
-vselgate selgate 0 pulse(0 1 {t_first-t_select} 1n 1n {t_select+t_deselect-1n} {read_period})
-vrstgate rstgate 0 pulse(0 1 {t_first+t_reset} 1n 1n {t_release-t_reset-1n} {read_period})
-browsel rowsel_drv 0 v=v(vdda)*v(selgate)
-browrst rowrst_drv 0 v=v(vdda)*(1-v(rstgate))
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* ROW DRIVERS ON VDDA
+* Two hv inverters, as in the sensor's row drivers, so their charge comes from vdda.
+.subckt row_driver in out vdd vss
+xp1 mid in vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xn1 mid in vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xp2 out mid vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2
+xn2 out mid vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+.ends row_driver
+
+vselgate selgate 0 pulse(0 {vdd} {t_first-t_select} 1n 1n {t_select+t_deselect-1n} {read_period})
+vrstgate rstgate 0 pulse({vdd} 0 {t_first+t_reset} 1n 1n {t_release-t_reset-1n} {read_period})
+xrowsel selgate rowsel_drv vdda 0 row_driver
+xrowrst rstgate rowrst_drv vdda 0 row_driver
 rrowsel rowsel_drv row_sel 1k
 rrowrst rowrst_drv row_rst_n 1k
 xwirerowsel row_sel 0 cparasitic c=50f
 xwirerowrst row_rst_n 0 cparasitic c=50f
 
 * COLUMN TIMING ON VDDL
-* The clamp closes again once the sample has opened, before the row is deselected. Left open, x
-* would follow the column down below vss and the sample switch would leak the hold away.
-vclampgate clampgate 0 pulse(1 0 {t_first+t_clamp} 1n 1n {t_reclamp-t_clamp-1n} {read_period})
-vsamplegate samplegate 0 pulse(0 1 {t_first} 1n 1n {t_sample-1n} {read_period})
-brdclamp rd_clamp 0 v=v(vddl)*v(clampgate)
-brdsample rd_sample 0 v=v(vddl)*v(samplegate)
+* Kit buffers on vddl, as the sensor's column logic. The clamp closes again once the sample has
+* opened, before the row is deselected. Left open, x would follow the column down below vss and the
+* sample switch would leak the hold away.
+vclampgate clampgate 0 pulse({vddl} 0 {t_first+t_clamp} 1n 1n {t_reclamp-t_clamp-1n} {read_period})
+vsamplegate samplegate 0 pulse(0 {vddl} {t_first} 1n 1n {t_sample-1n} {read_period})
+xrdclamp rd_clamp clampgate vddl 0 sg13g2_buf_1
+xrdsample rd_sample samplegate vddl 0 sg13g2_buf_1

@@ -8,8 +8,8 @@ from tests.conftest import square
 VDDA, VDDL, VREF = 3.3, 1.2, 1.5
 
 
-def channel_run(offset, last_edge=3.2e-6, code=45):
-    time = np.arange(0, 8e-6, 1e-9)
+def channel_run(offset, last_edge=3.2e-6, code=45, lag=0.0):
+    time = np.arange(0, 9e-6, 1e-9)
     clock = VDDL * (np.sin(2 * np.pi * 10e6 * time) > 0)
     bits = {}
     for index in range(6):
@@ -19,14 +19,17 @@ def channel_run(offset, last_edge=3.2e-6, code=45):
         start = 1 - final
         bits[f"b{index}"] = VDDA * np.where(time < edge, start, final)
     hold_one = (time >= 4.85e-6) & (time < 5.41e-6)
-    hold_two = time >= 6.25e-6
+    hold_two = (time >= 6.25e-6) & (time < 6.81e-6)
+    hold_three = time >= 7.65e-6
     out = np.full_like(time, VREF)
     out[hold_one] = VREF + offset + 0.010 * np.exp(-(time[hold_one] - 4.85e-6) / 30e-9)
     out[hold_two] = VREF + offset + 0.300 * (1 - np.exp(-(time[hold_two] - 6.25e-6) / 30e-9))
+    out[hold_three] = VREF + offset + lag + 0.020 * np.exp(-(time[hold_three] - 7.65e-6) / 30e-9)
     return {"time": time, "out": out, "reference": np.full_like(time, VREF), "clk": clock,
             "rst_n": square(time, 1.0e-6, 9e-6, VDDL), "cal_done": square(time, 3.3e-6, 9e-6, VDDL),
             "cal_sat": np.zeros_like(time),
-            "sample": square(time, 4.0e-6, 4.85e-6, VDDL) + square(time, 5.4e-6, 6.25e-6, VDDL),
+            "sample": (square(time, 4.0e-6, 4.85e-6, VDDL) + square(time, 5.4e-6, 6.25e-6, VDDL)
+                       + square(time, 6.8e-6, 7.65e-6, VDDL)),
             "vdda": np.full_like(time, VDDA), "vddl": np.full_like(time, VDDL), **bits}
 
 
@@ -37,11 +40,19 @@ def test_residual_is_the_dark_hold_against_vref(offset):
     assert figures["light_mv"] == pytest.approx(300, abs=0.1)
 
 
+@pytest.mark.parametrize("offset, lag", [(1.0e-3, 2.5e-3), (1.0e-3, -2.5e-3), (-0.5e-3, 0.8e-3)])
+def test_dark_read_after_light_carries_the_lag(offset, lag):
+    figures = measure(channel_run(offset, lag=lag), skip=0)
+    assert figures["lag_mv"] == pytest.approx(lag * 1e3, abs=0.01)
+    assert figures["resid_after_mv"] == pytest.approx(abs(offset + lag) * 1e3, abs=0.01)
+    assert figures["resid_mv"] == pytest.approx(abs(offset) * 1e3, abs=0.01)
+
+
 def test_set_up_read_is_skipped():
     run = channel_run(2e-3)
     with pytest.raises(MeasureError):
         measure(run, skip=1)
-    # The same holds shifted by one: the light hold is read as dark.
+    # The same holds shifted by one: the light hold is read as dark, the second dark hold as light.
     run["sample"] = run["sample"] + square(run["time"], 3.5e-6, 3.6e-6, VDDL)
     run["out"] = np.where((run["time"] > 3.6e-6) & (run["time"] < 4.01e-6), VREF + 0.05, run["out"])
     figures = measure(run, skip=1)
@@ -66,9 +77,9 @@ def test_no_calibration_done_fails():
         measure(run, skip=0)
 
 
-def test_one_read_is_not_enough():
+def test_two_reads_are_not_enough():
     run = channel_run(1e-3)
-    run["sample"] = square(run["time"], 4.0e-6, 4.85e-6, VDDL)
+    run["sample"] = square(run["time"], 4.0e-6, 4.85e-6, VDDL) + square(run["time"], 5.4e-6, 6.25e-6, VDDL)
     with pytest.raises(MeasureError):
         measure(run, skip=0)
 
