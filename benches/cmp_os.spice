@@ -1,10 +1,10 @@
-petal_cmp offset from slow ramps, swap low and swap high
+petal_cmp offset by a tracking search, swap low then swap high
 
 .include ../ip/petal_cmp.spice
 .include ../ip/petal_lsup.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vcm=1.5
+.param vcm=1.5 t_state=2u
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -15,7 +15,7 @@ vclk clk_src 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
 rclk clk_src clk_l 2k
 xw_clk clk_l 0 cparasitic c=5f
 xlclk clk_l clk clk_b vdda vddl 0 petal_lsup
-vswap swap_src 0 dc 0
+vswap swap_src 0 pwl(0 0 {t_state} 0 {t_state+1n} {vddl})
 rswap swap_src swap_l 2k
 xw_swap swap_l 0 cparasitic c=5f
 xlswap swap_l swap swap_b vdda vddl 0 petal_lsup
@@ -26,10 +26,21 @@ vref vref_src 0 {vcm}
 rref vref_src inn 1k
 xcref inn 0 cap_cmim w=57.7u l=57.7u
 
+* SEARCH
+* The difference from VREF moves each clock period by a step towards the comparator's trip point,
+* the way its last decision points, and dithers round it once the step is small. The step starts at
+* 12 mV and halves every period down to 0.1 mV, afresh in each swap state, so the search reaches
+* 17 mV, six times the offset's sigma, and has settled after 0.7 us. A smaller last step would not
+* dither faster, because the latch's own hysteresis is about 0.1 mV.
+.param step_first=12m step_last=0.1m halving=100n
+brate rate 0 v={1/100n} * max({step_last}, {step_first} * exp(-0.6931 * (time < {t_state} ? time : time - {t_state}) / {halving}))
++ * (2 * v(swap_src) / {vddl} - 1) * tanh((v(out) - {vddl} / 2) / 0.05)
+atrack rate track tracker
+.model tracker int(gain=1 out_lower_limit=-0.06 out_upper_limit=0.06 limit_range=1m out_ic=0)
+
 * BUFFER SIDE
-* OUT through the buffer's output resistance onto its 5 pF load. The ramp source is the
-* difference from VREF, and the control block rewrites it for each pass.
-vramp ramp_src vref_src pwl(0 -30m 0.3u -30m 3.3u 30m 6.3u -30m)
+* OUT through the buffer's output resistance onto its 5 pF load
+etrack ramp_src vref_src track 0 1
 rbuf ramp_src inp 2k
 xcbuf inp 0 cap_cmim w=57.7u l=57.7u
 
@@ -40,83 +51,42 @@ xw_out out 0 cparasitic c=10f
 xload out_l out vddl 0 sg13g2_buf_1
 
 .control
-save out ramp_src vref_src vdda vddl vdda#branch
+save out track vddl vdda#branch
+tran 5n 4u
 
-* Each swap state gets a coarse pass (+-30 mV, 2 mV a decision) that centres a fine pass
-* (+-2.5 mV, 0.1 mV a decision). Every pass ramps up, then down, after 0.3 us at its start.
-* The delay is taken at the fine trips, where the overdrive is under 0.1 mV, from the logic
-* clock's 50% point to out at half vddl. Measures get new names in each pass because a failed
-* measure keeps its old value.
-set hold = 0.3u
-set up_end = 5.3u
-set down_end = 10.3u
-set coarse_up_end = 3.3u
-set coarse_down_end = 6.3u
-
-* SWAP LOW
-tran 5n $coarse_down_end
+* Each trip point is the source difference at the last rising and the last falling decision of the
+* settled part of a swap state, within one step of 0.1 mV, so the offset is their mean and kickback
+* through unequal source impedances is in it. The delay is taken at the same decisions, from the
+* logic clock's 50% point to out at half vddl. Control blocks see no .param: the settled parts run
+* from 0.8 to 2 us and from 2.8 to 4 us.
 let vl = mean(v(vddl))
-set vl = $&vl
-let half = vl/2
-set half = $&half
-let dif = v(ramp_src) - v(vref_src)
-meas tran c_up find dif when v(out)=$half rise=1 td=$hold
-meas tran c_down find dif when v(out)=$half fall=1 td=$coarse_up_end
-let lo = (c_up + c_down)/2 - 2.5m
-let hi = (c_up + c_down)/2 + 2.5m
-set lo = $&lo
-set hi = $&hi
-alter @vramp[pwl] = [ 0 $lo $hold $lo $up_end $hi $down_end $lo ]
-tran 5n $down_end
-let dif = v(ramp_src) - v(vref_src)
-meas tran up_low find dif when v(out)=$half rise=1 td=$hold
-meas tran down_low find dif when v(out)=$half fall=1 td=$up_end
-meas tran t_up_low when v(out)=$half rise=1 td=$hold
-meas tran t_down_low when v(out)=$half fall=1 td=$up_end
-meas tran idda avg vdda#branch from=$hold to=$down_end
-meas tran out_max max v(out) from=$hold to=$down_end
-meas tran out_min min v(out) from=$hold to=$down_end
-let vos = (up_low + down_low)/2
-let hyst = up_low - down_low
-let delay = max(t_up_low - 50.5n - 100n*floor((t_up_low - 50.5n)/100n), t_down_low - 50.5n - 100n*floor((t_down_low - 50.5n)/100n))
-let swing = min(out_max - 0.9*$vl, 0.1*$vl - out_min)
-set vos = $&vos
-set hyst = $&hyst
-set delay = $&delay
-set swing = $&swing
-let idda_ua = -1e6*idda
-set idda_ua = $&idda_ua
-
-* SWAP HIGH
-alter @vswap[dc] = $vl
-alter @vramp[pwl] = [ 0 -30m $hold -30m $coarse_up_end 30m $coarse_down_end -30m ]
-tran 5n $coarse_down_end
-let dif = v(ramp_src) - v(vref_src)
-meas tran cs_up find dif when v(out)=$half fall=1 td=$hold
-meas tran cs_down find dif when v(out)=$half rise=1 td=$coarse_up_end
-let lo = (cs_up + cs_down)/2 - 2.5m
-let hi = (cs_up + cs_down)/2 + 2.5m
-set lo = $&lo
-set hi = $&hi
-alter @vramp[pwl] = [ 0 $lo $hold $lo $up_end $hi $down_end $lo ]
-tran 5n $down_end
-let dif = v(ramp_src) - v(vref_src)
-meas tran up_high find dif when v(out)=$half fall=1 td=$hold
-meas tran down_high find dif when v(out)=$half rise=1 td=$up_end
-meas tran t_up_high when v(out)=$half fall=1 td=$hold
-meas tran t_down_high when v(out)=$half rise=1 td=$up_end
-meas tran outs_max max v(out) from=$hold to=$down_end
-meas tran outs_min min v(out) from=$hold to=$down_end
+let half = vl / 2
+meas tran up_low find v(track) when v(out)=$&half rise=last from=0.8u to=2u
+meas tran down_low find v(track) when v(out)=$&half fall=last from=0.8u to=2u
+meas tran up_high find v(track) when v(out)=$&half fall=last from=2.8u to=4u
+meas tran down_high find v(track) when v(out)=$&half rise=last from=2.8u to=4u
+meas tran t_rise_low when v(out)=$&half rise=last from=0.8u to=2u
+meas tran t_fall_low when v(out)=$&half fall=last from=0.8u to=2u
+meas tran t_rise_high when v(out)=$&half rise=last from=2.8u to=4u
+meas tran t_fall_high when v(out)=$&half fall=last from=2.8u to=4u
+meas tran out_max max v(out) from=0.8u to=4u
+meas tran out_min min v(out) from=0.8u to=4u
+meas tran idda avg vdda#branch from=0.8u to=4u
 
 * FIGURES
-let vos_mv = 1000*$vos
-let vos_swap_mv = 500*(up_high + down_high)
-let residual_mv = (vos_mv + vos_swap_mv)/2
-let hyst_mv = 1000*max($hyst, up_high - down_high)
-let delay_high = max(t_up_high - 50.5n - 100n*floor((t_up_high - 50.5n)/100n), t_down_high - 50.5n - 100n*floor((t_down_high - 50.5n)/100n))
-let t_decide_ns = 1e9*max($delay, delay_high)
-let swing_mv = 1000*min($swing, min(outs_max - 0.9*$vl, 0.1*$vl - outs_min))
-let idda_ua = $idda_ua
+let vos_mv = 500 * (up_low + down_low)
+let vos_swap_mv = 500 * (up_high + down_high)
+let residual_mv = (vos_mv + vos_swap_mv) / 2
+let hyst_mv = 1000 * max(up_low - down_low, up_high - down_high)
+let edges = vector(4)
+let edges[0] = t_rise_low
+let edges[1] = t_fall_low
+let edges[2] = t_rise_high
+let edges[3] = t_fall_high
+let since_clock = edges - 50.5n - 100n * floor((edges - 50.5n) / 100n)
+let t_decide_ns = 1e9 * vecmax(since_clock)
+let swing_mv = 1000 * min(out_max - 0.9 * vl, 0.1 * vl - out_min)
+let idda_ua = -1e6 * idda
 echo "vos_mv = $&vos_mv"
 echo "vos_swap_mv = $&vos_swap_mv"
 echo "residual_mv = $&residual_mv"
