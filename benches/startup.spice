@@ -3,6 +3,8 @@
 .include ../ip/petal_buf.spice
 .include ../ip/petal_tdac.spice
 .include ../ip/petal_sink.spice
+.include ../ip/petal_pixel.spice
+.include ../ip/petal_lsf.spice
 
 .param ramp_us=1
 
@@ -19,16 +21,27 @@ xwn vbn 0 cparasitic c=20f
 xwp vbp 0 cparasitic c=20f
 
 * COLUMN SINK
-rcol vdda col_feed 100k
-vcol_sense col_feed col 0
-xccol col 0 cap_cmim w=36u l=36u
+* A selected pixel held in reset drives the column, as it does at its dark level, and the sink's
+* current is the follower's.
+vpix_sense vdda vdda_pix 0
+xpixel pd col 0 vdda_pix vrst vdda_pix 0 petal_pixel
+cpd pd 0 20f
+xwirecol col 0 cparasitic c=2p
 xsink col vbn vbnc 0 petal_sink
 
-* FOLLOWER SOURCE
-xlsf lsf_mid vbp vdda vdda sg13_hv_pmos w=24u l=2u ng=4
-xlsfc lsf_out vbpc lsf_mid vdda sg13_hv_pmos w=24u l=1u ng=4
-vlsf_sense lsf_out lsf_load 0
-rlsf lsf_load 0 20k
+* DAC REFERENCE
+* 48 DAC units carry the reference current by design, VREF over the reference resistor. A replica
+* of that resistor across VREF gives the design value at the corner.
+xdacref dacref_c vbnc dacref_s 0 sg13_hv_nmos w=48u l=1u ng=48
+xdacrefs dacref_s vbdac 0 0 sg13_hv_nmos w=48u l=4u ng=48
+vdacref_sense vdda dacref_c 0
+vreplica_sense vref_src replica 0
+xreplica replica 0 0 rsil w=1u l=100u b=139
+
+* LEVEL-SHIFT FOLLOWER ON THE COLUMN
+vlsf_sense vdda vdda_lsf 0
+xlsf col lsf vbp vbpc vdda_lsf 0 petal_lsf
+xwirelsf lsf 0 cparasitic c=50f
 
 * DAC AT CODE 0 AND BUFFER
 rb0 b0 0 2k
@@ -52,13 +65,27 @@ xcl out 0 cap_cmim w=58u l=58u
 .tran 10n {ramp_us*1u+20u} uic
 
 .control
-save vdda vbias_supply#branch vcol_sense#branch vlsf_sense#branch
+save vdda vrst vbias_supply#branch vpix_sense#branch vlsf_sense#branch vdacref_sense#branch vreplica_sense#branch
 run
 let i_bias = i(vbias_supply)
-let i_sink = i(vcol_sense)
+let i_sink = i(vpix_sense)
 let i_follower = i(vlsf_sense)
+let i_dac = i(vdacref_sense)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vdda) i_bias i_sink i_follower
+wrdata startup.txt v(vdda) i_bias i_sink i_follower i_dac
+
+* FINAL VALUES AGAINST THEIR DESIGN VALUES
+* vrst is designed to sit VREF / 4 under vdda.
+let t_end = time[length(time) - 1]
+let t_final = t_end - 2u
+meas tran dac_final avg vdacref_sense#branch from=$&t_final to=$&t_end
+meas tran replica_final avg vreplica_sense#branch from=$&t_final to=$&t_end
+meas tran vrst_final avg v(vrst) from=$&t_final to=$&t_end
+meas tran vdda_final avg v(vdda) from=$&t_final to=$&t_end
+let dac_ref_err_pct = 100 * (dac_final / replica_final - 1)
+let vrst_err_mv = 1000 * (vrst_final - (vdda_final - 1.5 / 4))
+echo "dac_ref_err_pct = $&dac_ref_err_pct"
+echo "vrst_err_mv = $&vrst_err_mv"
 .endc
 .end
