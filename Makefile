@@ -4,7 +4,7 @@ VERILATOR := verilator --binary --timing --quiet -Wno-ZERODLY -j 2
 
 RTL := rtl/petal_cal.sv
 
-.PHONY: rtl logic-test deps run test forced-offset
+.PHONY: rtl logic-test deps layout run test forced-offset
 
 PYTHON  := python3
 SIGNOFF := signoff
@@ -31,6 +31,21 @@ $(BUILD)/logic/%.vvp: tests/logic/%.sv $(RTL)
 
 $(BUILD)/logic/verilator/petal_cal_tb: tests/logic/petal_cal_tb.sv $(RTL)
 	$(VERILATOR) --top-module petal_cal_tb -Mdir $(@D) -o petal_cal_tb $^
+
+# DRAWN CORE
+# Each block's script runs in its own folder, so the generated device cells of one block never
+# overwrite another's. Only the GDS is judged. Magic exits 0 after a Tcl error in batch mode, so
+# the old GDS goes first and a script that stops half-way leaves none.
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN  := petal_cds petal_tdac petal_cmp
+
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	rm -rf $@ $(BUILD)/layout/$*
+	mkdir -p $(BUILD)/layout/$*
+	cd $(BUILD)/layout/$* && $(MAGIC) $(CURDIR)/$< < /dev/null > magic.log 2>&1 || { tail -30 magic.log; exit 1; }
+	test -s $@
 
 # PYTHON PACKAGES
 deps: $(BUILD)/.deps

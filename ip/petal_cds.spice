@@ -17,7 +17,4 @@ xclampp x clamp_b vref vdda sg13_hv_pmos w=2u l=0.45u ng=1
 xsamplen x sample hold vss sg13_hv_nmos w=1u l=0.45u ng=1
 xsamplep x sample_b hold vdda sg13_hv_pmos w=2u l=0.45u ng=1
 
-* wire loads, estimated
-xwirex x vss cparasitic c=15f
-xwirehold hold vss cparasitic c=10f
 .ends petal_cds
