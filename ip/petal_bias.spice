@@ -32,8 +32,10 @@ xm8 vbpc vbpc vdda vdda sg13_hv_pmos w=4u l=2u ng=1
 * START-UP
 * long L keeps the pull-up at about 2 uA
 xms1 st vss vdda vdda sg13_hv_pmos w=1u l=40u ng=1
-* outruns the pull-up once vbn is up
-xms2 st vbn vss vss sg13_hv_nmos w=4u l=1u ng=1
+* Outruns the pull-up once vbn and vbnc are both up. vbn alone can float high with the cascodes off
+* and no current anywhere, so the start-up must not let go on vbn alone.
+xms2 st vbn sd vss sg13_hv_nmos w=4u l=1u ng=1
+xms2c sd vbnc vss vss sg13_hv_nmos w=4u l=1u ng=1
 * Pull vbpc down with vbp, because the PMOS cascodes otherwise keep the loop off.
 xms3 vbp st vss vss sg13_hv_nmos w=2u l=1u ng=1
 xms4 vbpc st vss vss sg13_hv_nmos w=2u l=1u ng=1
