@@ -71,11 +71,12 @@ test: deps rtl layout
 
 # OUTSIDE CI: CALIBRATION AGAINST A LARGE FORCED OFFSET
 # The case patch goes into a copy of the tracked tree, never into the product.
-forced-offset: deps rtl
+forced-offset: deps rtl layout
 	rm -rf $(BUILD)/forced_offset
-	mkdir -p $(BUILD)/forced_offset/build/rtl
+	mkdir -p $(BUILD)/forced_offset/build/rtl $(BUILD)/forced_offset/build/layout
 	git ls-files -z | xargs -0 cp --parents -t $(BUILD)/forced_offset
 	cp $(BUILD)/rtl/petal_cal.vvp $(BUILD)/forced_offset/build/rtl/
+	cp $(DRAWN) $(BUILD)/forced_offset/build/layout/
 	cd $(BUILD)/forced_offset && patch -p1 < tests/cases/forced_offset.patch
 	cd $(BUILD)/forced_offset && $(SIGNOFF) sim signoff/petal.toml channel --corner tt --samples 0 --out build/run
 	@cat $(BUILD)/forced_offset/build/run/spec/channel/tt/post.log

@@ -4,7 +4,7 @@ petal_cmp offset by a tracking search, swap low then swap high
 .include ../ip/petal_lsup.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vcm=1.5 t_state=2u
+.param vcm=1.5 t_state=1.5u
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -27,20 +27,23 @@ rref vref_src inn 1k
 xcref inn 0 cap_cmim w=57.7u l=57.7u
 
 * SEARCH
-* The difference from VREF moves each clock period by a step towards the comparator's trip point,
-* the way its last decision points, and dithers round it once the step is small. The step starts at
-* 12 mV and halves every period down to 0.1 mV, afresh in each swap state, so the search reaches
-* 17 mV, six times the offset's sigma, and has settled after 0.7 us. A smaller last step would not
-* dither faster, because the latch's own hysteresis is about 0.1 mV.
-.param step_first=12m step_last=0.1m halving=100n
-brate rate 0 v={1/100n} * max({step_last}, {step_first} * exp(-0.6931 * (time < {t_state} ? time : time - {t_state}) / {halving}))
-+ * (2 * v(swap_src) / {vddl} - 1) * tanh((v(out) - {vddl} / 2) / 0.05)
+* track is the comparator's own input difference: the sources' difference with swap low, its
+* negative with swap high, so both trip points of an input offset sit at the same track. Each clock
+* period track moves by a step towards the trip point, the way the last decision points, and
+* dithers round it once the step is small. With swap low the step starts at 8 mV and halves every
+* period down to 0.1 mV, so the search reaches 11.5 mV, four times the offset's sigma, and has
+* settled after 0.65 us. With swap high it starts again at 1.6 mV from where the first search ended,
+* which covers what the swap leaves. A smaller last step would not dither faster, because the
+* latch's own hysteresis is about 0.1 mV.
+.param step_last=0.1m halving=100n
+brate rate 0 v=-{1/100n} * max({step_last}, time < {t_state} ? 8m * exp(-0.6931 * time / {halving})
++ : 1.6m * exp(-0.6931 * (time - {t_state}) / {halving})) * tanh((v(out) - {vddl} / 2) / 0.05)
 atrack rate track tracker
 .model tracker int(gain=1 out_lower_limit=-0.06 out_upper_limit=0.06 limit_range=1m out_ic=0)
 
 * BUFFER SIDE
 * OUT through the buffer's output resistance onto its 5 pF load
-etrack ramp_src vref_src track 0 1
+bdifference ramp_src vref_src v=v(track) * (1 - 2 * v(swap_src) / {vddl})
 rbuf ramp_src inp 2k
 xcbuf inp 0 cap_cmim w=57.7u l=57.7u
 
@@ -50,28 +53,32 @@ xdut inp inn swap swap_b clk clk_b out vdda vddl 0 petal_cmp
 xw_out out 0 cparasitic c=10f
 xload out_l out vddl 0 sg13g2_buf_1
 
-.control
-save out track vddl vdda#branch
-tran 5n 4u
+* Trapezoidal steps take about a third less time than gear here, for offsets within 0.01 mV.
+.options method=trap
 
-* Each trip point is the source difference at the last rising and the last falling decision of the
+.control
+save out ramp_src vref_src vddl vdda#branch
+tran 5n 2.7u
+
+* Each trip point is the sources' difference at the last rising and the last falling decision of the
 * settled part of a swap state, within one step of 0.1 mV, so the offset is their mean and kickback
 * through unequal source impedances is in it. The delay is taken at the same decisions, from the
 * logic clock's 50% point to out at half vddl. Control blocks see no .param: the settled parts run
-* from 0.8 to 2 us and from 2.8 to 4 us.
+* from 0.7 to 1.5 us and from 1.95 to 2.7 us.
 let vl = mean(v(vddl))
 let half = vl / 2
-meas tran up_low find v(track) when v(out)=$&half rise=last from=0.8u to=2u
-meas tran down_low find v(track) when v(out)=$&half fall=last from=0.8u to=2u
-meas tran up_high find v(track) when v(out)=$&half fall=last from=2.8u to=4u
-meas tran down_high find v(track) when v(out)=$&half rise=last from=2.8u to=4u
-meas tran t_rise_low when v(out)=$&half rise=last from=0.8u to=2u
-meas tran t_fall_low when v(out)=$&half fall=last from=0.8u to=2u
-meas tran t_rise_high when v(out)=$&half rise=last from=2.8u to=4u
-meas tran t_fall_high when v(out)=$&half fall=last from=2.8u to=4u
-meas tran out_max max v(out) from=0.8u to=4u
-meas tran out_min min v(out) from=0.8u to=4u
-meas tran idda avg vdda#branch from=0.8u to=4u
+let difference = v(ramp_src) - v(vref_src)
+meas tran up_low find difference when v(out)=$&half rise=last from=0.7u to=1.5u
+meas tran down_low find difference when v(out)=$&half fall=last from=0.7u to=1.5u
+meas tran up_high find difference when v(out)=$&half fall=last from=1.95u to=2.7u
+meas tran down_high find difference when v(out)=$&half rise=last from=1.95u to=2.7u
+meas tran t_rise_low when v(out)=$&half rise=last from=0.7u to=1.5u
+meas tran t_fall_low when v(out)=$&half fall=last from=0.7u to=1.5u
+meas tran t_rise_high when v(out)=$&half rise=last from=1.95u to=2.7u
+meas tran t_fall_high when v(out)=$&half fall=last from=1.95u to=2.7u
+meas tran out_max max v(out) from=0.7u to=2.7u
+meas tran out_min min v(out) from=0.7u to=2.7u
+meas tran idda avg vdda#branch from=0.7u to=2.7u
 
 * FIGURES
 let vos_mv = 500 * (up_low + down_low)

@@ -1,7 +1,7 @@
 .subckt petal_bias vref vbn vbnc vbp vbpc vbdac vrst vdda vss
 
 * BETA MULTIPLIER
-* 10 uA unit, the diode that defines vbn
+* 10 uA unit at W/L 4, the diode that defines vbn
 xm1 n1 vbn vss vss sg13_hv_nmos w=8u l=2u ng=2
 * cascode unit, diode taken from its drain (wide swing)
 xm1c vbn vbnc n1 vss sg13_hv_nmos w=8u l=1u ng=2
@@ -11,22 +11,22 @@ xm2c vbp vbnc n2 vss sg13_hv_nmos w=40u l=1u ng=10
 * PMOS units of the convention
 xm3 p1 vbp vdda vdda sg13_hv_pmos w=24u l=2u ng=4
 xm3c vbn vbpc p1 vdda sg13_hv_pmos w=24u l=1u ng=4
-* 10 uA PMOS unit, the diode that defines vbp
+* 10 uA PMOS unit at W/L 12, the diode that defines vbp
 xm4 p2 vbp vdda vdda sg13_hv_pmos w=24u l=2u ng=4
 xm4c vbp vbpc p2 vdda sg13_hv_pmos w=24u l=1u ng=4
-* 3 resistor units, same 100 um segment as the DAC reference so the trim step is a ratio
+* 1.7 resistor units, same 100 um segment as the DAC reference so the trim step is a ratio
 xrb src vss vss rsil w=1u l=100u b=16
 
 * CASCODE GATES
 * PMOS unit feeding the vbnc diode
 xm5 p5 vbp vdda vdda sg13_hv_pmos w=24u l=2u ng=4
 xm5c vbnc vbpc p5 vdda sg13_hv_pmos w=24u l=1u ng=4
-* W/L a third of the unit's, vbnc a saturation voltage above the unit's gate drive
+* W/L a sixth of the unit's, so the units' drains sit about 0.3 V up at ss and -40 C
 xm6 vbnc vbnc vss vss sg13_hv_nmos w=1.3u l=2u ng=1
 * NMOS unit feeding the vbpc diode
 xm7 n7 vbn vss vss sg13_hv_nmos w=8u l=2u ng=2
 xm7c vbpc vbnc n7 vss sg13_hv_nmos w=8u l=1u ng=2
-* W/L a third of the PMOS unit's
+* W/L a sixth of the PMOS unit's
 xm8 vbpc vbpc vdda vdda sg13_hv_pmos w=4u l=2u ng=1
 
 * START-UP
@@ -44,7 +44,7 @@ xms4 vbpc st vss vss sg13_hv_nmos w=2u l=1u ng=1
 * 5 uA each, long L for a low offset against 1.5 V
 xo1 ob xref ot vss sg13_hv_nmos w=4u l=2u ng=2
 xo2 og vref ot vss sg13_hv_nmos w=4u l=2u ng=2
-* PMOS units as the mirror load
+* PMOS mirror load
 xo3 ob ob vdda vdda sg13_hv_pmos w=6u l=2u ng=1
 xo4 og ob vdda vdda sg13_hv_pmos w=6u l=2u ng=1
 * 10 uA unit tail

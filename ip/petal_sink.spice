@@ -1,5 +1,5 @@
 .subckt petal_sink col vbn vbnc vss
-* cascode, the bias unit's cascode size so vbnc fits
+* cascode at twice the bias unit's cascode, for headroom at full scale
 xcascode col vbnc mid vss sg13_hv_nmos w=16u l=1u ng=4
 
 * 10 uA, one bias unit
