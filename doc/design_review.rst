@@ -3,8 +3,10 @@ Design review
 
 The faults below were found in the channel's plan before design work, by reading it against the
 specification and recomputing its budgets without simulation. A second reading added the cases R1
-to R5. Each case that held is listed with its fix and the test or run that covers it. Figures are
-from the schematic run named in the README's results.
+to R5. The cases 11 to 17 were found in the first cut of the channel, by reading every block and
+bench and by re-running some of them, and D1 and D2 while the core was drawn. Each case that held is
+listed with its fix and the test or run that covers it. Figures are from the run named in the
+README's results unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +99,69 @@ from the schematic run named in the README's results.
    * - R5
      - Rows specified on extracted transistors are planned on schematics only.
      - serious
-     - Not built yet: the drawn core (petal_cds, petal_tdac, petal_cmp) will run cds_lin, ripple
-       and settle in configurations of kind analog with the same limits; petal_buf stays
-       schematic.
-     - listed in signoff/pending until the layout exists
+     - The core (petal_cds, petal_tdac, petal_cmp) is drawn, passes DRC and LVS in its own
+       configurations of kind analog, and every bench through it simulates its extracted netlist.
+       petal_buf, petal_bias and the other blocks stay schematic.
+     - petal_cds, petal_tdac and petal_cmp configurations; cds_range, ripple and settling in
+       petal.toml with the drawn blocks extracted
+   * - 11
+     - The clamp opened 5.5 clock periods before the sample, so a synchronous ripple on vdda was
+       sampled at opposite phases and added. With 100 mV p-p the dark read at tt moved from -0.76
+       to -2.65 mV.
+     - serious
+     - The clamp opens at 250 ns, six periods before the sample; the noise bench's gap is 600 ns.
+     - calibration_under_ripple (calibrate and read under the ripple at its worst phase, every
+       corner); make ripple-phases; ripple
+   * - 12
+     - vrst came from about 98 kohm and 0.94 pF against a 200 ns reset, so a dark read after a
+       full-scale read sat +2.48 mV off (tt, schematic, channel bench with the first cut's bias).
+     - serious
+     - vrst from 38 uA through 10 kohm with 2 pF; the lag is -0.21 mV at tt.
+     - dark_after_bright (every corner; lag_mv printed)
+   * - 13
+     - At ss, -40 C, 3.0 V the sink, the follower's source and cascode, the buffer's folding
+       sources and tail sat 0 to 141 mV over their saturation voltage.
+     - moderate
+     - Bias units at a quarter of the current density; every device keeps 109 mV or more there.
+     - operating point table in doc/design-notes.md; make crossings; cds_range, trim_range and
+       buffer_stability
+   * - 14
+     - The DAC reference OTA's phase margin was printed but gated by nothing.
+     - moderate
+     - Locked row dac_reference_stability, 60 deg or more at every corner.
+     - loop bench
+   * - 15
+     - The start-up figure was judged only against each current's own final value, so a bias
+       settling in a wrong state passed, and the column came through the bench's own 100 kohm.
+     - moderate
+     - The column is driven by a selected pixel held in reset. 48 DAC units are held within 5% of
+       VREF over a replica of the reference resistor, and vrst within 20 mV of vdda - VREF / 4.
+     - dac_reference_final and vrst_final at both ramps; bias_startup
+   * - 16
+     - The power bench took the row and column drivers' charge from behavioural sources.
+     - moderate
+     - Row lines from hv inverters on vdda and column timing from kit buffers on vddl, in every
+       read bench. The logic's own power waits for the flow.
+     - power; the logic's power is listed in signoff/pending under flow
+   * - 17
+     - CI took 216 CPU-minutes, too many for a two-core machine with its 120-minute limit.
+     - serious
+     - The comparator's offset by a tracking search (about 25 s a run against 100 s), the channel
+       bench at a 2 ns step with its clock from 1 us before the reset release. .ci/run prints its
+       CPU time.
+     - CPU time printed by .ci/run
+   * - D1
+     - The bias start-up released on vbn alone, which floats high with the cascodes off, so an
+       operating point by transient fallback could leave the bias dead (drawn DAC with 63 cascode
+       fingers, trim bench at tt).
+     - serious
+     - The start-up's pull-down has vbn and vbnc in series.
+     - trim_range and trim_reach_drawn with the extracted DAC; bias_startup
+   * - D2
+     - The drawn comparator decided wrongly at 1 mV, from unequal wiring capacitance on its two
+       internal drains.
+     - serious
+     - Symmetric tail bars and clock line; 0.25 to 0.5 mV of systematic offset is left, which the
+       swap cancels.
+     - cmp_resolves_1mv in signoff/petal_cmp.toml; comparator_offset and cmp_swap_residual
+       extracted

@@ -22,9 +22,20 @@ schematic runs of `signoff sim` unless an entry says otherwise.
   vrst), and the dark OUT carries that droop. The secant now runs through the dark read in both
   axes, (OUT - OUT_dark) / (swing - swing_dark).
 - **Dark read 8.2 mV off after power-up.** pd starts at 0 V, and the first reset dumps its charge
-  into vrst (0.94 pF behind about 100 kohm), so vrst was still 12 mV low when that reset released.
-  The channel bench now runs two set-up reads. The same effect leaves a small lag after a bright
-  pixel: a full-scale reset dips vrst by about 25 mV, of which roughly 3 mV is left at release.
+  into vrst, so vrst was still 12 mV low when that reset released. The channel bench runs two
+  set-up reads, because the first one starts from a pd far below any light level.
+- **A dark read after a full-scale read sat 2.5 mV high.** vrst came from about 98 kohm with
+  0.94 pF (a 92 ns time constant against a 200 ns reset), so a full-scale reset had not recovered
+  at release. The channel bench now reads dark, full scale (0.95 V on pd) and dark again, and with
+  the first cut's bias the lag was +2.48 mV at tt. vrst now comes from ten times the current
+  (2.5 times the DAC reference) through a tenth of the resistance, with 2 pF to vdda, which settles
+  in about 20 ns for 38 uA more. The lag is now -0.21 mV at tt (schematic, before the core was
+  drawn), and the row dark_after_bright holds the dark read after a full-scale one to 3 mV.
+- **Synchronous supply ripple sampled at opposite phases.** The clamp opened 5.5 clock periods
+  before the sample, so a 10 MHz ripple on vdda was taken at opposite phases in the two samples
+  and added instead of cancelling. The clamp now opens at 250 ns, six periods before the sample.
+  The row calibration_under_ripple calibrates and reads with 100 mV p-p on vdda at the worst of
+  eight phases, found by `make ripple-phases` (see below).
 - **The hold drooped by 280 mV at ff.** After the sample opened, deselecting the row dropped the
   column to 0 V, and x followed it through Cc to about -0.3 V. The sample switch then leaked the
   hold away at 105 C. The clamp now closes again 50 ns after the sample opens, before the row is
@@ -35,6 +46,37 @@ schematic runs of `signoff sim` unless an entry says otherwise.
   reference source's level, not the disturbed pin.
 
 ## Bias, buffer and trim DAC
+
+- **Current sources at the edge of triode at ss, -40 C, 3.0 V.** Every mirror copied a 10 uA unit
+  of W/L = 1 (NMOS) or 3 (PMOS), which runs at about 0.44 V of overdrive there. The sink kept
+  14 mV over its saturation voltage at dark and none at full scale, the follower's source 22 mV
+  and the buffer's folding sources 80 mV. The units are now four times wider (W/L 4 and 12, every
+  mirror scaled alike), the beta multiplier's resistor went from 3 to 1.7 units so the unit stays
+  at 10 uA, and the two cascode diodes were resized to split the headroom between each source and
+  its cascode. The buffer's mirror and the sink's cascode are wider too. The pair keeps its size
+  and current, so its gm and the trim step are unchanged. Vds - Vdsat at ss, -40 C, 3.0 V from an
+  operating point (schematic, PSP's vdss):
+
+  | device | first cut, dark | first cut, full scale | now, dark | now, full scale |
+  |---|---|---|---|---|
+  | sink source | 14 mV | 0 mV | 125 mV | 117 mV |
+  | sink cascode | 866 mV | 30 mV | 976 mV | 180 mV |
+  | follower source | 22 mV | 24 mV | 113 mV | 114 mV |
+  | follower cascode | 84 mV | 922 mV | 196 mV | 993 mV |
+  | buffer folding sources | 80 mV | 80 mV | 147 mV | 147 mV |
+  | buffer tail | 141 mV | 141 mV | 265 mV | 265 mV |
+  | buffer mirror | 132 mV | 132 mV | 109 mV | 109 mV |
+  | DAC MSB sink | 371 mV | 371 mV | 213 mV | 213 mV |
+
+  Full scale here is pd 0.95 V under its reset level (the first cut's column was taken at 1.0 V).
+  The same check at ss and 105 C and at ff left 70 mV or more on every device, the sink's cascode
+  being the least at full scale. Power rose from 1.07 to 1.19 mW at tt, most of it the vrst divider.
+- **Bias start-up let go with no current flowing.** With 63 separate cascode fingers in the drawn
+  DAC, the trim bench's operating point failed, ngspice's transient fallback settled the bias with
+  its cascodes off, and the trim bench read -0.55 mV of reach at tt. vbn floats high when the
+  cascodes are off, and the start-up released on vbn alone. The start-up's pull-down now has vbn
+  and vbnc in series, so it holds until both are up. A transient from a state with vbn at 1 V and
+  every cascode gate dead recovers in under 1 us.
 
 - **Bias start-up deadlock at ss.** An operating point settled with vbp at 0 V, vbpc near vdda and
   no current, because the start-up pulled only vbp low and the vbpc diode takes its current from
@@ -68,9 +110,52 @@ schematic runs of `signoff sim` unless an entry says otherwise.
   latch fired, so the latch's own mismatch was barely attenuated. With the weak tail the pair runs
   near 0.2 V of overdrive, and with a 20u/1u pair the sigma is 2.7 mV. Decisions take 7 to 11 ns.
 - **cmp_os ran over 30 minutes.** A 0.1 ns time step over a 244 us ramp was too slow for CI. A coarse
-  pass now centres a fine one (0.1 mV a decision), at a 5 ns step, about 85 s a run.
+  pass then centred a fine one (0.1 mV a decision), at about 85 s a run, which still took 124
+  CPU-minutes over the 64 runs of a CI run. The bench now tracks the trip point: the input moves
+  each period towards it by a step that halves every period from 12 mV to 0.1 mV, and the offset is
+  the mean of the last rising and falling decisions of each swap state. A run takes about 25 s, and
+  its offsets agree with the ramps' within 0.05 mV at tt.
+
+## Drawn core
+
+The core (petal_cds, petal_tdac, petal_cmp) is drawn by `layout/petal_core.tcl` from the kit's Magic
+device generators. Figures below are from `signoff run` on each block's own configuration
+(extracted, capacitance only).
+
+- **Magic placed the first device in the wrong cell.** In `-dnull` mode there is no box until one
+  is set, and `gencell` then fails with "Box tool must be present". The script sets a box first.
+- **Devices placed by the outline of their wells.** `select cell` with `move to` places a device by
+  its bounding box. Each device is placed with `getcell` at its origin instead.
+- **Magic exits 0 after a Tcl error in batch mode, and once after placing a cell on a copy of
+  itself.** A half-run script left an old GDS behind that passed. The Makefile deletes every GDS
+  before Magic runs and fails when one is missing.
+- **Generated cells of two blocks clashed.** The generators name a cell after a hash of its
+  parameters. Every generated cell is renamed with its block's name in front as soon as it is made.
+- **pSD.i and pSD.j at the upper end of every CDS switch gate.** Dropping the upper gate contact
+  (`topc 0`) drew the guard ring's implant too close to the thick-oxide gate. Both gate contacts stay,
+  and the unused one gets a larger Metal1 pad for M1.d.
+- **x carries 55 fF to vss, against the 15 fF estimate.** x's TopMetal1 wiring runs 2 um from the
+  dummies' top plates. The wires are at the 1.64 um minimum width. The extracted CDS gain is 0.786
+  to 0.788 against 0.799 on the schematic without wire loads, above the 0.76 that the range needs.
+- **x to hold was 1.3 fF.** The sample switch's stubs and the two tracks ran side by side. They are
+  stepped apart, and x to hold is now 0.85 fF.
+- **The drawn comparator decided wrongly at 1 mV.** dp's bar sat beside the tail bar (1.34 fF against
+  0.86 fF for dn), and the top clock line covered only one output buffer. Two tail bars now enclose
+  dp and dn, and the clock line covers both buffers. The extracted comparator resolves 0.5 mV with
+  either swap state, and its wiring leaves 0.25 to 0.5 mV of systematic offset that the swap
+  cancels (pos carries 15.9 fF and neg 14.2 fF).
+- **DRC M1.b, M2.b and NW.e1 in the comparator.** Gate stubs stuck 0.13 um past their contacts, a
+  via2 pad beside a via1 pad left a notch, and a well tap sat 0.6 um from the well edge. Each was
+  redrawn.
+- **The DAC's vdda pin has no net inside.** signoff needs a labelled shape for every port, so vdda is
+  a lone Metal2 pad. netgen reports it disconnected in both netlists and matches.
+- **One cascode a bit in the DAC.** With 63 unit cascode fingers the extracted DAC has 147 devices,
+  and the trim bench hit the bias's dead state above. The cascodes only hold the sinks' drains and
+  need no matching, so each bit has one cascode of its full width (1 to 32 um, L 1 um) in the row
+  under the array with its steering pair. The extracted DAC has 90 devices, and its trim step is
+  1.363 to 1.400 mV.
 - **clk_b is unused inside petal_cmp.** The StrongARM needs only clk. The port stays, as the top
-  wires it, and will show as an unconnected pin once the comparator is drawn.
+  wires it, and netgen accepts it as an unconnected pin.
 
 ## Calibration and benches
 
@@ -95,6 +180,29 @@ schematic runs of `signoff sim` unless an entry says otherwise.
   dark read sits 0.78 mV from VREF at tt (schematic), so the hold node's coupling to the trim
   does not show at a code far from 32.
 
+## Calibration under supply ripple
+
+`make ripple-phases` calibrates and reads the whole channel with a 100 mV p-p 10 MHz square wave on
+vdda, synchronous with the clock, at eight phases and three corners. The run below was made on the
+schematic, before the core was drawn, with the ripple running from power-up. The table gives the
+residual in mV after calibration, with the final code in brackets. ripple_delay is the time from a
+falling clock edge to the ripple's rising edge.
+
+| ripple_delay | tt | ss | ff |
+|---|---|---|---|
+| 0 | 0.00 (32) | 0.48 (32) | 0.87 (33) |
+| 12.5 ns | 0.25 (31) | 0.54 (31) | 1.27 (32) |
+| 25 ns | 0.21 (31) | 0.50 (31) | 1.23 (32) |
+| 37.5 ns | 0.18 (31) | 0.08 (31) | 0.85 (32) |
+| 50 ns | 1.51 (30) | 1.55 (30) | 0.36 (31) |
+| 62.5 ns | 1.63 (31) | 1.50 (31) | 0.61 (32) |
+| 75 ns | 1.59 (31) | 1.44 (31) | 0.59 (32) |
+| 87.5 ns | 0.08 (32) | 1.08 (31) | 0.29 (32) |
+
+Every phase holds the 3 mV residual. The worst is 62.5 ns at tt, so the row calibration_under_ripple
+runs there at every corner. At ss the worst phase is 50 ns, 0.05 mV above 62.5 ns, and at ff it
+is 12.5 ns, 0.66 mV above. Both stay under half the limit.
+
 ## Open points
 
 - **Operating points by transient fallback.** In settle, noise, trim and loop, ngspice's gmin and
@@ -103,4 +211,4 @@ schematic runs of `signoff sim` unless an entry says otherwise.
   every corner (trim steps of 1.38 to 1.40 mV, settling in 71 to 86 ns), but a start-up ramp in
   those decks would make it certain.
 - **DAC current over budget.** The trim DAC draws about 20 uA against 15 uA, for the step at ss and
-  105 C. The channel's power is 1.07 mW at tt, against 2.4 mW.
+  105 C, and the vrst divider 38 uA. The channel's power is 1.19 mW at tt, against 2.4 mW.
