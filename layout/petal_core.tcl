@@ -786,9 +786,13 @@ foreach {x y} {-12.8 3.6 12.8 4.2} {
 }
 
 # INPUTS
-# inp and inn lines below the pair, to both swap groups
-hwire metal2 -3.8 -32 20.2
-hwire metal2 -4.6 -32 19.4
+# inp and inn lines below the pair, to both swap groups. A vss line runs on each side of the
+# pair of lines, so the clock, the tail and the swap wells couple to neither.
+hwire metal2 -4.0 -32 20.6
+hwire metal2 -4.6 -32 20.2
+hwire metal2 -5.4 -32 20.2
+hwire metal2 -6.0 -32 20.6
+foreach y {-4.0 -6.0} {via via1 3.1 $y 0.045}
 hwire metal2 0 -30.16 -16.67
 hwire metal2 -1.0 -25.66 -13.67
 hwire metal2 0 16.67 30.16
@@ -799,7 +803,7 @@ foreach {name i y} {swap_spp 0 0 swap_spp 2 0 swap_spp 4 0 swap_snp 0 0 swap_snp
                     swap_sxp 0 -1 swap_sxp 2 -1 swap_sxpp 0 -1 swap_sxpp 2 -1 swap_sxpp 4 -1} {
     via via1 [strip $name $i] $y 0.045
 }
-foreach {x y0 y1} {-19.4 0 -3.8 -20.2 -1.0 -4.6 19.4 0 -4.6 20.2 -1.0 -3.8} {
+foreach {x y0 y1} {-19.4 0 -4.6 -20.2 -1.0 -5.4 19.4 0 -5.4 20.2 -1.0 -4.6} {
     via via2 $x $y0 0.1
     vwire metal3 $x $y0 $y1 0.28
     via via2 $x $y1 0.1
@@ -893,8 +897,8 @@ via via2 33 17.1 0.1
 # PORTS
 # clk_b is unused inside and has a pin of its own.
 pad metal2 33 -9.5 0.4
-pin inp metal2 -31.8 -3.8
-pin inn metal2 -31.8 -4.6
+pin inp metal2 -31.8 -4.6
+pin inn metal2 -31.8 -5.4
 pin swap metal2 -30.8 2.5
 pin swap_b metal2 -30.8 3.0
 pin clk metal2 32.5 -8.0

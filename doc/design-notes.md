@@ -144,6 +144,11 @@ device generators. Figures below are from `signoff run` on each block's own conf
   dp and dn, and the clock line covers both buffers. The extracted comparator resolves 0.5 mV with
   either swap state, and its wiring leaves 0.25 to 0.5 mV of systematic offset that the swap
   cancels (pos carries 15.9 fF and neg 14.2 fF).
+- **The drawn comparator left 0.31 to 0.32 mV through the swap at ff.** The bottom clock line ran
+  beside inn for 19 um (0.29 fF against 0.04 fF to inp), and the inputs' routes differed, so the
+  clock's kick landed on one input ahead of the swap. inp and inn now run side by side between two
+  vss lines, with 0.03 fF each to clk, and the swap's residual is 0.08, -0.02 and 0.13 mV at tt, ss
+  and ff (cmp_os, nominal, extracted) against 0.04, -0.04 and 0.13 mV on the schematic.
 - **DRC M1.b, M2.b and NW.e1 in the comparator.** Gate stubs stuck 0.13 um past their contacts, a
   via2 pad beside a via1 pad left a notch, and a well tap sat 0.6 um from the well edge. Each was
   redrawn.
