@@ -61,11 +61,14 @@ run: deps rtl layout
 	@cat $(BUILD)/run/spec/channel/tt/post.log
 
 # WHAT CI RUNS
-# Each configuration is judged whole; the pending list is printed after every verdict.
+# Each configuration is judged whole; the pending list is printed after every verdict. Four runs
+# at a time at most, because more slow each other down and CI's CPU time grows by a third.
+JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 test: deps rtl layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config -j $$(nproc) || status=1; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
