@@ -159,9 +159,10 @@ README's results unless a line says otherwise.
      - trim_range and trim_reach_drawn with the extracted DAC; bias_startup
    * - D2
      - The drawn comparator decided wrongly at 1 mV, from unequal wiring capacitance on its two
-       internal drains.
+       internal drains, and then left 0.31 to 0.32 mV through the swap at ff, from a clock line
+       beside inn only.
      - serious
-     - Symmetric tail bars and clock line; 0.25 to 0.5 mV of systematic offset is left, which the
-       swap cancels.
+     - Symmetric tail bars and clock line; inp and inn side by side between vss lines. The swap
+       leaves 0.13 mV at ff, as on the schematic.
      - cmp_resolves_1mv in signoff/petal_cmp.toml; comparator_offset and cmp_swap_residual
        extracted
