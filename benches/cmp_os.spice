@@ -4,7 +4,7 @@ petal_cmp offset by a tracking search, swap low then swap high
 .include ../ip/petal_lsup.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vcm=1.5 t_state=1.5u
+.param vcm=1.5 t_state=2u
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -30,14 +30,17 @@ xcref inn 0 cap_cmim w=57.7u l=57.7u
 * track is the comparator's own input difference: the sources' difference with swap low, its
 * negative with swap high, so both trip points of an input offset sit at the same track. Each clock
 * period track moves by a step towards the trip point, the way the last decision points, and
-* dithers round it once the step is small. With swap low the step starts at 8 mV and halves every
-* period down to 0.1 mV, so the search reaches 11.5 mV, four times the offset's sigma, and has
-* settled after 0.65 us. With swap high it starts again at 1.6 mV from where the first search ended,
-* which covers what the swap leaves. A smaller last step would not dither faster, because the
-* latch's own hysteresis is about 0.1 mV.
-.param step_last=0.1m halving=100n
-brate rate 0 v=-{1/100n} * max({step_last}, time < {t_state} ? 8m * exp(-0.6931 * time / {halving})
-+ : 1.6m * exp(-0.6931 * (time - {t_state}) / {halving})) * tanh((v(out) - {vddl} / 2) / 0.05)
+* dithers round it once the step is small. The search waits out the first two decisions after the
+* operating point, which can be wrong. With swap low the step then starts at 8 mV and halves every
+* 1.5 periods down to 0.1 mV, so the search reaches 15 mV, five times the offset's sigma, and has
+* settled after 1.15 us. Halving every period leaves too little reach to undo the overshoot of a
+* decision taken half a period late. With swap high the step starts again at 1.6 mV from where the
+* first search ended, which covers what the swap leaves. A smaller last step would not dither
+* faster, because the latch's own hysteresis is about 0.1 mV.
+.param step_last=0.1m halving=150n t_wait=200n
+brate rate 0 v=-{1/100n} * (time > {t_wait}) * max({step_last}, time < {t_state}
++ ? 8m * exp(-0.6931 * (time - {t_wait}) / {halving}) : 1.6m * exp(-0.6931 * (time - {t_state}) / {halving}))
++ * tanh((v(out) - {vddl} / 2) / 0.05)
 atrack rate track tracker
 .model tracker int(gain=1 out_lower_limit=-0.06 out_upper_limit=0.06 limit_range=1m out_ic=0)
 
@@ -58,27 +61,27 @@ xload out_l out vddl 0 sg13g2_buf_1
 
 .control
 save out ramp_src vref_src vddl vdda#branch
-tran 5n 2.7u
+tran 5n 3.5u
 
 * Each trip point is the sources' difference at the last rising and the last falling decision of the
 * settled part of a swap state, within one step of 0.1 mV, so the offset is their mean and kickback
 * through unequal source impedances is in it. The delay is taken at the same decisions, from the
 * logic clock's 50% point to out at half vddl. Control blocks see no .param: the settled parts run
-* from 0.7 to 1.5 us and from 1.95 to 2.7 us.
+* from 1.2 to 2 us and from 2.7 to 3.5 us.
 let vl = mean(v(vddl))
 let half = vl / 2
 let difference = v(ramp_src) - v(vref_src)
-meas tran up_low find difference when v(out)=$&half rise=last from=0.7u to=1.5u
-meas tran down_low find difference when v(out)=$&half fall=last from=0.7u to=1.5u
-meas tran up_high find difference when v(out)=$&half fall=last from=1.95u to=2.7u
-meas tran down_high find difference when v(out)=$&half rise=last from=1.95u to=2.7u
-meas tran t_rise_low when v(out)=$&half rise=last from=0.7u to=1.5u
-meas tran t_fall_low when v(out)=$&half fall=last from=0.7u to=1.5u
-meas tran t_rise_high when v(out)=$&half rise=last from=1.95u to=2.7u
-meas tran t_fall_high when v(out)=$&half fall=last from=1.95u to=2.7u
-meas tran out_max max v(out) from=0.7u to=2.7u
-meas tran out_min min v(out) from=0.7u to=2.7u
-meas tran idda avg vdda#branch from=0.7u to=2.7u
+meas tran up_low find difference when v(out)=$&half rise=last from=1.2u to=2u
+meas tran down_low find difference when v(out)=$&half fall=last from=1.2u to=2u
+meas tran up_high find difference when v(out)=$&half fall=last from=2.7u to=3.5u
+meas tran down_high find difference when v(out)=$&half rise=last from=2.7u to=3.5u
+meas tran t_rise_low when v(out)=$&half rise=last from=1.2u to=2u
+meas tran t_fall_low when v(out)=$&half fall=last from=1.2u to=2u
+meas tran t_rise_high when v(out)=$&half rise=last from=2.7u to=3.5u
+meas tran t_fall_high when v(out)=$&half fall=last from=2.7u to=3.5u
+meas tran out_max max v(out) from=1.2u to=3.5u
+meas tran out_min min v(out) from=1.2u to=3.5u
+meas tran idda avg vdda#branch from=1.2u to=3.5u
 
 * FIGURES
 let vos_mv = 500 * (up_low + down_low)

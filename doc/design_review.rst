@@ -146,7 +146,7 @@ README's results unless a line says otherwise.
    * - 17
      - CI took 216 CPU-minutes, too many for a two-core machine with its 120-minute limit.
      - serious
-     - The comparator's offset by a tracking search (about 25 s a run against 100 s), the channel
+     - The comparator's offset by a tracking search (about 30 s a run against 100 s), the channel
        bench at a 2 ns step with its clock from 1 us before the reset release. .ci/run prints its
        CPU time.
      - CPU time printed by .ci/run

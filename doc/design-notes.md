@@ -112,9 +112,19 @@ schematic runs of `signoff sim` unless an entry says otherwise.
 - **cmp_os ran over 30 minutes.** A 0.1 ns time step over a 244 us ramp was too slow for CI. A coarse
   pass then centred a fine one (0.1 mV a decision), at about 85 s a run, which still took 124
   CPU-minutes over the 64 runs of a CI run. The bench now tracks the trip point: the input moves
-  each period towards it by a step that halves every period from 12 mV to 0.1 mV, and the offset is
-  the mean of the last rising and falling decisions of each swap state. A run takes about 25 s, and
-  its offsets agree with the ramps' within 0.05 mV at tt.
+  each period towards it by a step that halves every 1.5 periods from 8 mV to 0.1 mV, and the offset
+  is the mean of the last rising and falling decisions of each swap state. A run takes about 25 s,
+  and its offsets agree with the ramps' within 0.05 mV at tt.
+- **The tracking search lost 8 of 60 seeds.** With the step halving every period, the first two
+  decisions after the operating point (which can be wrong) and the half period between a strobe
+  and the step it steers threw the search 5 mV past a trip point of 2.7 mV, with too little reach
+  left to come back before the settled window, which then held no decision. The search now waits
+  out two decisions and halves every 1.5 periods, which leaves 15 mV of reach, and every one of
+  40 seeds at tt and ff was measured.
+- **The DAC's planted fault stopped failing its row.** Once the DAC was simulated from its drawing,
+  the patch to its schematic no longer reached the trim bench. That fault now lives in the DAC's
+  own configuration, where LVS catches it, and the circuit fault of petal.toml is a slip in the
+  bias (the vbdac diode with twelve units for six), which halves the trim reach to 21 mV.
 
 ## Drawn core
 
