@@ -10,79 +10,99 @@ second run, and the rounded mean of the two codes cancels the comparator's own o
 
 The channel is hand-written SPICE on sg13_hv devices, rsil and cap_cmim (`ip/`). The calibration
 logic is synthesisable SystemVerilog (`rtl/petal_cal.sv`) and closes the loop in ngspice through
-d_cosim on Icarus.
+d_cosim on Icarus. The core (petal_cds, petal_tdac, petal_cmp) is drawn in Magic by one script
+(`layout/petal_core.tcl`) and simulated extracted.
 
 ```
  photodiode (bench model)          VREF 1.5 V, shared, through 1 kohm, 5 pF on chip
    |                                          |               |
  petal_pixel --col-- petal_lsf --lsf-- petal_cds --hold-- petal_buf --+-- OUT (5 pF)
    3T, PMOS reset |   PMOS follower    Cc 4 pF, Ch 1 pF  folded cascode |
-   to vrst   petal_sink               two TGs           | trim_a/b    |
+   to vrst   petal_sink               two TGs, drawn    | trim_a/b    |
              cascoded sink                          petal_tdac        |
-                                                    6-bit DAC         |
+                                                    6-bit DAC, drawn  |
  petal_bias     constant-gm beta multiplier on rsil, start-up, vrst,    |
                 DAC unit current from VREF across rsil                 |
- petal_cmp      input swap, StrongARM, SR latch, shift to vddl:  OUT against VREF
+ petal_cmp      input swap, StrongARM, SR latch, shift to vddl, drawn: OUT against VREF
  petal_lsup x10 vddl to vdda for clamp, sample, swap, comparator clock and the six trim bits
  petal_cal      SystemVerilog at vddl: synchroniser, dark sample, run A, run B, mean
 ```
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/petal.toml`: the CI run of `make test`
-on a clean clone of commit 1dd046a, which gave the same figures as the run of 6c50e46. They are
-from schematic netlists. No layout is drawn yet, so rows that the specification sets on extracted
-transistors are met on the schematic only. Junction areas are the kit's estimates and wire loads
-are our own. A bench can be rerun alone with `signoff sim signoff/petal.toml BENCH --corner CORNER`.
+Figures below come from the CI run of `make test` on a clean clone of commit f9184b8 (`signoff run`
+on each configuration, 114 CPU-minutes and 32 minutes on 8 cores with four runs at a time). The
+drawn core (petal_cds, petal_tdac, petal_cmp) is simulated from its extracted netlist
+(capacitance only) in every bench through it. petal_pixel, petal_sink, petal_lsf, petal_buf,
+petal_bias, petal_lsup and the kit's buffers stay schematic, with the kit's junction estimates and
+our own wire loads. That run ended SIGNOFF FAIL on two points that were mended after it: 8 of the
+60 comparator seeds gave no value (the offset search, now changed), and the DAC's planted fault no
+longer reached its row once the DAC was drawn (the fault moved). The comparator rows marked * are
+from `signoff sim` on the changed bench at tt and ff, 20 seeds each, extracted; its ss figures are
+from the CI run. A bench can be rerun alone with `signoff sim signoff/petal.toml BENCH --corner CORNER`.
 
-| row | limit | tt | ss | ff | bench |
-|---|---|---|---|---|---|
-| residual offset, no mismatch | 3 mV max | 0.75 | 0.64 | 0.06 | channel |
-| residual offset, worst of 8 seeds | 3 mV max | 0.94 | 1.20 | 0.87 | channel |
-| final code held after reset release | 4 us max | 2.75 | 2.75 | 2.95 | channel |
-| CDS linear range, gain error within 2% | 0.6 V min | | 0.76 | | cds_lin |
-| ripple, 100 mV p-p 10 MHz, worst phase | 10 mV max | 2.51 | 2.40 | 2.70 | ripple |
-| settling of a 0.5 V step to 1 mV | 200 ns max | 80.6 | 86.3 | 71.2 | settle |
-| read noise, estimate from .noise | 600 uV max (350 stretch) | 158 | 135 | 183 | noise |
-| power, both supplies, read cycle | 2.4 mW max | 1.07 | | | power |
-| comparator offset, sigma of 20 seeds | 8 mV max | 2.67 | 2.72 | 2.65 | cmp_os |
-| trim reach | 40 mV min | 43.5 | 44.1 | 43.5 | trim |
-| buffer phase margin with 5 pF | 60 deg min | 85.1 | 85.5 | 84.6 | loop |
-| bias start-up, 1 us ramp (100 us ramp) | 5 us max | 0.76 (0) | 0.81 (0) | 0.67 (0) | startup |
-| model against transistors, CDS gain | 1% max | not built | | | model |
-| logic bench failures, unknown outputs after reset | 0 | not built | | | logic |
-| logic slack at slow and fast corners, violations | 0 ns min, 0 | not built | | | flow |
+| row | limit | tt | ss | ff | bench | source |
+|---|---|---|---|---|---|---|
+| residual offset, no mismatch | 3 mV max | 0.12 | 0.89 | 0.36 | channel | extracted core |
+| residual offset, worst of 8 seeds | 3 mV max | 1.15 | 0.38 | 1.05 | channel | extracted core |
+| final code held after reset release | 4 us max | 2.95 | 2.75 | 2.95 | channel | extracted core |
+| CDS linear range, gain error within 2% | 0.6 V min | | 0.76 | | cds_lin | extracted core |
+| ripple, 100 mV p-p 10 MHz, worst phase | 10 mV max | 1.71 | 1.71 | 1.75 | ripple | extracted core |
+| settling of a 0.5 V step to 1 mV | 200 ns max | 79.9 | 81.4 | 72.5 | settle | buffer schematic, DAC extracted |
+| read noise, estimate from .noise | 600 uV max (350 stretch) | 171 | 146 | 199 | noise | CDS extracted |
+| power, both supplies, read cycle | 2.4 mW max | 1.19 | | | power | extracted core |
+| comparator offset, sigma of 20 seeds | 8 mV max | 1.70 * | | 1.72 * | cmp_os | extracted |
+| trim reach | 40 mV min | 43.3 | 42.9 | 44.1 | trim | DAC extracted |
+| buffer phase margin with 5 pF | 60 deg min | 79.8 | 80.6 | 79.0 | loop | DAC extracted |
+| DAC reference phase margin | 60 deg min | 84.2 | 90.2 | 76.3 | loop | schematic |
+| bias start-up, 1 us ramp (100 us ramp) | 5 us max | 0.86 (0) | 0.79 (0) | 0.94 (0) | startup | DAC extracted |
+| model against transistors, CDS gain | 1% max | not built | | | model | |
+| logic bench failures, unknown outputs after reset | 0 | not built | | | logic | |
+| logic slack at slow and fast corners, violations | 0 ns min, 0 | not built | | | flow | |
 
-The project adds rows of its own for the supply crossings that no locked corner pairs, and for
-the part of the comparator's offset that the swap leaves:
+The project adds rows of its own for the supply crossings that no locked corner pairs, the part
+of the comparator's offset that the swap leaves, and the repairs of the first cut:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | up-shifter delay, worst edge | 5 ns max | 1.65 | 2.20 | 1.48 | lsup |
 | up-shifter delay, vdda 3.6 V at ss, 3.0 V at ff | 5 ns max | | 2.10 | 1.67 | lsup |
-| comparator decision from the clock edge | 40 ns max | 8.25 | 7.30 | 10.7 | cmp_os |
-| comparator decision, vdda 3.0 V with vddl 1.32 V | 40 ns max | | 6.35 | | cmp_os |
-| offset left by the swap, every one of 20 seeds | 0.3 mV max | 0.18 | 0.15 | 0.20 | cmp_os |
+| comparator decision from the clock edge | 40 ns max | 8.85 | 8.54 | 10.9 | cmp_os |
+| comparator decision, vdda 3.0 V with vddl 1.32 V | 40 ns max | | 7.22 | | cmp_os |
+| offset left by the swap, every one of 20 seeds | 0.3 mV max | 0.11 * | | 0.18 * | cmp_os |
+| residual after calibrating under 100 mV ripple on vdda, worst phase | 3 mV max | 0.77 | 0.56 | 1.23 | channel |
+| dark read right after a full-scale read | 3 mV max | 0.08 | 0.92 | 0.54 | channel |
+| 48 DAC units against VREF over the replica resistor | within 5% | 0.4 to 1.1 over all corners and ramps | | | startup |
+| vrst against vdda - VREF / 4 | within 20 mV | -0.6 to -1.7 over all corners and ramps | | | startup |
 
-In the same run at tt, the calibration ends at code 31, the dark read sits 0.75 mV under VREF,
-and a light pulse of 8 fC on pd (20 nA for 0.4 us) reads 254 mV above the dark level.
+Each drawn block's own configuration passed DRC, LVS and its row in the same run: petal_cds
+(CDS gain 0.787, 0.788, 0.786 at tt, ss, ff, at least 0.76, and the layout fault caught),
+petal_tdac (trim reach 43.3, 42.9, 44.1 mV) and petal_cmp (no wrong decision at 1 mV). Each
+block's shortest bench also ran at the crossings, with every row met (`doc/crossings.md`).
 
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
-The machine needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Python 3.11 and the
-IHP SG13G2 kit under `$PDK_ROOT`, all of which this machine type provides. It also needs `signoff`,
-the sign-off command that judges every row of the specification. Only a run whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
+The machine needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, Magic, netgen,
+KLayout, Python 3.11 and the IHP SG13G2 kit under `$PDK_ROOT`, all of which this machine type
+provides. It also needs `signoff`, the sign-off command that judges every row of the
+specification, DRC, LVS and the extraction. Only a run whose last line is SIGNOFF PASS is signed
+off; SIGNOFF OPEN means every failure is on the pending list.
 
 ```
 make run     # calibrate and read at tt: prints the trim code and the dark and light levels
 make test    # what CI runs: logic and measurement tests, then signoff run on each configuration
 ```
 
-Both commands install the Python packages of `requirements.txt` first. `make forced-offset` runs
-the channel with about 30 mV of buffer offset planted in a copy of the tree (outside CI).
+Both commands install the Python packages of `requirements.txt` and draw the core first
+(`make layout`, GDS under `build/layout/`). Outside CI:
+
+| target | what it runs | where the result goes |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the four crossings that no locked corner pairs | `doc/crossings.md` (generated) |
+| `make ripple-phases` | calibration and reads under 100 mV p-p ripple on vdda at eight phases and three corners | printed; the last run is in `doc/design-notes.md` |
+| `make forced-offset` | the channel with about 30 mV of buffer offset planted in a copy of the tree | printed |
 
 ## Operating conditions
 
@@ -96,8 +116,8 @@ the channel with about 30 mV of buffer offset planted in a copy of the tree (out
 
 Three conditions must hold at the release of `rst_n`:
 
-- Both supplies have been valid for at least 6 us. The bias settles within 0.81 us of a 1 us ramp
-  (startup bench, schematic, in the run of the results above).
+- Both supplies have been valid for at least 6 us. The bias settles within 0.94 us of a
+  1 us ramp (startup bench, schematic bias, in the run of the results above).
 - No row is selected.
 - No row reset toggles until `cal_done` rises.
 
@@ -110,18 +130,32 @@ with every edge on the 10 MHz grid (times from the start of the read):
 |---|---|
 | -400 ns | row_sel rises (50 ns after the previous row is released) |
 | 0 | rd_sample rises; rd_clamp is already high |
-| 300 ns | rd_clamp falls: the signal level is stored on Cc |
+| 250 ns | rd_clamp falls: the signal level is stored on Cc |
 | 350 to 550 ns | row_rst_n low: the pixel is reset |
 | 850 ns | rd_sample falls: the reset level is held, 300 ns after row_rst_n returns high |
 | 900 ns | rd_clamp rises again, so x stays at VREF while the column moves |
 | 950 ns | row_sel falls |
 
-OUT rises from VREF with light. The next stage reads OUT during the hold, up to the next rise of
-rd_sample.
+The clamp opens exactly six clock periods before the sample, so a supply ripple synchronous with
+the clock is taken at the same phase in both samples and cancels. OUT rises from VREF with light.
+The next stage reads OUT during the hold, up to the next rise of rd_sample.
 
 ## Layout
 
-Nothing is drawn yet. The planned core is petal_cds, petal_tdac and petal_cmp.
+`make layout` runs `layout/petal_core.tcl` once in Magic, which places the kit's device generators
+and wires them by hand, and writes one GDS a block. Each drawn block has its own configuration of
+kind analog (`signoff/BLOCK.toml`) with KLayout DRC, Magic and netgen LVS, a capacitance-only
+extraction and one row on the block alone. In `signoff/petal.toml` the drawn blocks carry their
+layouts, so every bench through them simulates the extracted netlists.
+
+| block | size | content |
+|---|---|---|
+| petal_cds | 155.5 x 179.5 um | 5 x 5 array of cap_cmim units, Ch in the centre, the four Cc units on the diagonals, 20 dummies; switches in a row under the array |
+| petal_tdac | 92.1 x 29.9 um | 63 unit sinks in 4 rows of 16 with a dummy at each row end, each bit's centroid at the centre; one cascode and steering pair a bit below |
+| petal_cmp | 65.3 x 29.0 um | ABBA input pair, latch and swap mirrored about the centre, inputs between vss lines, vddl well apart |
+
+Pictures of the three blocks are `doc/layout_petal_cds.png`, `doc/layout_petal_tdac.png` and
+`doc/layout_petal_cmp.png`, made by `layout/png.py` from the GDS.
 
 ## Folders
 
@@ -129,8 +163,9 @@ Nothing is drawn yet. The planned core is petal_cds, petal_tdac and petal_cmp.
 |---|---|
 | `ip/` | one subcircuit a block, and the top `petal_channel` |
 | `rtl/` | `petal_cal.sv` |
-| `benches/` | ngspice decks, one a locked bench, and their shared stimulus |
+| `layout/` | the Magic script of the drawn core, and the script that renders its pictures |
+| `benches/` | ngspice decks, one a bench, and their shared stimulus |
 | `meas/` | Python measurement code that the decks' post scripts run |
 | `tests/` | pytest tests, logic benches, the d_cosim smoke deck, planted faults and cases |
-| `signoff/` | configuration, the locked limits and the pending list |
-| `doc/` | design notes and the review table |
+| `signoff/` | configurations, the locked limits, the crossings' configuration and the pending list |
+| `doc/` | design notes, the review table, the crossings and the layout pictures |
