@@ -30,16 +30,14 @@ d_cosim on Icarus. The core (petal_cds, petal_tdac, petal_cmp) is drawn in Magic
 
 ## Results
 
-Figures below come from the CI run of `make test` on a clean clone of commit f9184b8 (`signoff run`
-on each configuration, 114 CPU-minutes and 32 minutes on 8 cores with four runs at a time). The
-drawn core (petal_cds, petal_tdac, petal_cmp) is simulated from its extracted netlist
-(capacitance only) in every bench through it. petal_pixel, petal_sink, petal_lsf, petal_buf,
-petal_bias, petal_lsup and the kit's buffers stay schematic, with the kit's junction estimates and
-our own wire loads. That run ended SIGNOFF FAIL on two points that were mended after it: 8 of the
-60 comparator seeds gave no value (the offset search, now changed), and the DAC's planted fault no
-longer reached its row once the DAC was drawn (the fault moved). The comparator rows marked * are
-from `signoff sim` on the changed bench at tt and ff, 20 seeds each, extracted; its ss figures are
-from the CI run. A bench can be rerun alone with `signoff sim signoff/petal.toml BENCH --corner CORNER`.
+Figures below come from the CI run of `make test` on a clean clone of commit 23d8476 (`signoff run`
+on each configuration, 137 CPU-minutes and 37 minutes on 8 cores with four runs at a time). It ended
+SIGNOFF OPEN for `signoff/petal.toml`, every failure being on the pending list, and SIGNOFF PASS for
+the three drawn blocks. The drawn core (petal_cds, petal_tdac, petal_cmp) is simulated from its
+extracted netlist (capacitance only) in every bench through it. petal_pixel, petal_sink,
+petal_lsf, petal_buf, petal_bias, petal_lsup and the kit's buffers stay schematic, with the kit's
+junction estimates and our own wire loads. A bench can be rerun alone with
+`signoff sim signoff/petal.toml BENCH --corner CORNER`.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
@@ -51,7 +49,7 @@ from the CI run. A bench can be rerun alone with `signoff sim signoff/petal.toml
 | settling of a 0.5 V step to 1 mV | 200 ns max | 79.9 | 81.4 | 72.5 | settle | buffer schematic, DAC extracted |
 | read noise, estimate from .noise | 600 uV max (350 stretch) | 171 | 146 | 199 | noise | CDS extracted |
 | power, both supplies, read cycle | 2.4 mW max | 1.19 | | | power | extracted core |
-| comparator offset, sigma of 20 seeds | 8 mV max | 1.70 * | | 1.72 * | cmp_os | extracted |
+| comparator offset, sigma of 20 seeds | 8 mV max | 1.70 | 1.70 | 1.72 | cmp_os | extracted |
 | trim reach | 40 mV min | 43.3 | 42.9 | 44.1 | trim | DAC extracted |
 | buffer phase margin with 5 pF | 60 deg min | 79.8 | 80.6 | 79.0 | loop | DAC extracted |
 | DAC reference phase margin | 60 deg min | 84.2 | 90.2 | 76.3 | loop | schematic |
@@ -67,17 +65,19 @@ of the comparator's offset that the swap leaves, and the repairs of the first cu
 |---|---|---|---|---|---|
 | up-shifter delay, worst edge | 5 ns max | 1.65 | 2.20 | 1.48 | lsup |
 | up-shifter delay, vdda 3.6 V at ss, 3.0 V at ff | 5 ns max | | 2.10 | 1.67 | lsup |
-| comparator decision from the clock edge | 40 ns max | 8.85 | 8.54 | 10.9 | cmp_os |
-| comparator decision, vdda 3.0 V with vddl 1.32 V | 40 ns max | | 7.22 | | cmp_os |
-| offset left by the swap, every one of 20 seeds | 0.3 mV max | 0.11 * | | 0.18 * | cmp_os |
+| comparator decision from the clock edge | 40 ns max | 9.56 | 8.35 | 10.6 | cmp_os |
+| comparator decision, vdda 3.0 V with vddl 1.32 V | 40 ns max | | 7.24 | | cmp_os |
+| offset left by the swap, every one of 20 seeds | 0.3 mV max | 0.11 | -0.08 | 0.18 | cmp_os |
 | residual after calibrating under 100 mV ripple on vdda, worst phase | 3 mV max | 0.77 | 0.56 | 1.23 | channel |
 | dark read right after a full-scale read | 3 mV max | 0.08 | 0.92 | 0.54 | channel |
-| 48 DAC units against VREF over the replica resistor | within 5% | 0.4 to 1.1 over all corners and ramps | | | startup |
-| vrst against vdda - VREF / 4 | within 20 mV | -0.6 to -1.7 over all corners and ramps | | | startup |
+| 48 DAC units against VREF over the replica resistor | within 5% | 0.69 | 0.39 | 1.10 | startup |
+| vrst against vdda - VREF / 4 | within 20 mV | -1.05 | -0.64 | -1.72 | startup |
 
 Each drawn block's own configuration passed DRC, LVS and its row in the same run: petal_cds
 (CDS gain 0.787, 0.788, 0.786 at tt, ss, ff, at least 0.76, and the layout fault caught),
-petal_tdac (trim reach 43.3, 42.9, 44.1 mV) and petal_cmp (no wrong decision at 1 mV). Each
+petal_tdac (trim reach 43.3, 42.9, 44.1 mV, and its schematic fault caught by LVS) and petal_cmp
+(no wrong decision at 1 mV). The circuit fault of petal.toml (the vbdac diode with twelve units)
+and the logic fault were caught. Each
 block's shortest bench also ran at the crossings, with every row met (`doc/crossings.md`).
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
