@@ -32,7 +32,7 @@ xcref inn 0 cap_cmim w=57.7u l=57.7u
 * period track moves by a step towards the trip point, the way the last decision points, and
 * dithers round it once the step is small. The search waits out the first two decisions after the
 * operating point, which can be wrong. With swap low the step then starts at 8 mV and halves every
-* 1.5 periods down to 0.1 mV, so the search reaches 15 mV, five times the offset's sigma, and has
+* 1.5 periods down to 0.1 mV, so the search reaches 15 mV, over five times the offset's sigma, and has
 * settled after 1.15 us. Halving every period leaves too little reach to undo the overshoot of a
 * decision taken half a period late. With swap high the step starts again at 1.6 mV from where the
 * first search ended, which covers what the swap leaves. A smaller last step would not dither

@@ -39,27 +39,29 @@ petal_lsf, petal_buf, petal_bias, petal_lsup and the kit's buffers stay schemati
 junction estimates and our own wire loads. A bench can be rerun alone with
 `signoff sim signoff/petal.toml BENCH --corner CORNER`.
 
-| row | limit | tt | ss | ff | bench | source |
+| row | limit | tt | ss | ff | bench | extracted in the run (the rest schematic) |
 |---|---|---|---|---|---|---|
-| residual offset, no mismatch | 3 mV max | 0.12 | 0.89 | 0.36 | channel | extracted core |
-| residual offset, worst of 8 seeds | 3 mV max | 1.15 | 0.38 | 1.05 | channel | extracted core |
-| final code held after reset release | 4 us max | 2.95 | 2.75 | 2.95 | channel | extracted core |
-| CDS linear range, gain error within 2% | 0.6 V min | | 0.76 | | cds_lin | extracted core |
-| ripple, 100 mV p-p 10 MHz, worst phase | 10 mV max | 1.71 | 1.71 | 1.75 | ripple | extracted core |
-| settling of a 0.5 V step to 1 mV | 200 ns max | 79.9 | 81.4 | 72.5 | settle | buffer schematic, DAC extracted |
-| read noise, estimate from .noise | 600 uV max (350 stretch) | 171 | 146 | 199 | noise | CDS extracted |
-| power, both supplies, read cycle | 2.4 mW max | 1.19 | | | power | extracted core |
-| comparator offset, sigma of 20 seeds | 8 mV max | 1.70 | 1.70 | 1.72 | cmp_os | extracted |
-| trim reach | 40 mV min | 43.3 | 42.9 | 44.1 | trim | DAC extracted |
-| buffer phase margin with 5 pF | 60 deg min | 79.8 | 80.6 | 79.0 | loop | DAC extracted |
-| DAC reference phase margin | 60 deg min | 84.2 | 90.2 | 76.3 | loop | schematic |
-| bias start-up, 1 us ramp (100 us ramp) | 5 us max | 0.86 (0) | 0.79 (0) | 0.94 (0) | startup | DAC extracted |
+| residual offset, no mismatch | 3 mV max | 0.12 | 0.89 | 0.36 | channel | core |
+| residual offset, worst of 8 seeds | 3 mV max | 1.15 | 0.38 | 1.05 | channel | core |
+| final code held after reset release | 4 us max | 2.95 | 2.75 | 2.95 | channel | core |
+| CDS linear range, gain error within 2% | 0.6 V min | | 0.76 | | cds_lin | core |
+| ripple, 100 mV p-p 10 MHz, worst phase | 10 mV max | 1.71 | 1.71 | 1.75 | ripple | core |
+| settling of a 0.5 V step to 1 mV | 200 ns max | 79.9 | 81.4 | 72.5 | settle | DAC (buffer and bias schematic) |
+| read noise, estimate from .noise | 600 uV max (350 stretch) | 171 | 146 | 199 | noise | CDS and DAC |
+| power, both supplies, read cycle | 2.4 mW max | 1.19 | | | power | core |
+| comparator offset, sigma of 20 seeds | 8 mV max | 1.70 | 1.70 | 1.72 | cmp_os | comparator |
+| trim reach | 40 mV min | 43.3 | 42.9 | 44.1 | trim | DAC (buffer and bias schematic) |
+| buffer phase margin with 5 pF | 60 deg min | 79.8 | 80.6 | 79.0 | loop | DAC (buffer and bias schematic) |
+| DAC reference phase margin | 60 deg min | 84.2 | 90.2 | 76.3 | loop | none: the bias's loop is schematic |
+| bias start-up, 1 us ramp (100 us ramp) | 5 us max | 0.86 (0) | 0.79 (0) | 0.94 (0) | startup | DAC (bias schematic) |
 | model against transistors, CDS gain | 1% max | not built | | | model | |
 | logic bench failures, unknown outputs after reset | 0 | not built | | | logic | |
 | logic slack at slow and fast corners, violations | 0 ns min, 0 | not built | | | flow | |
 
 The project adds rows of its own for the supply crossings that no locked corner pairs, the part
-of the comparator's offset that the swap leaves, and the repairs of the first cut:
+of the comparator's offset that the swap leaves, and the repairs of the first cut. They come from
+the same run, with the drawn blocks extracted and the rest schematic (the up-shifter alone is
+schematic, and the start-up rows have the bias schematic):
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
