@@ -4,6 +4,8 @@ petal channel: start-up calibration through petal_cal, then a dark, a full-scale
 
 .param t_valid=1.1u t_rstn={t_valid+6u} t_clock={t_rstn-1u}
 .param t_first=11.2u cpd=20f
+* reads=3 stops after the dark read; 5 adds the full-scale read and a dark read after it
+.param reads=3
 
 * SUPPLIES FROM 0 V
 * ripple is a square wave on vdda, peak to peak, synchronous with the clock, rising ripple_delay
@@ -64,12 +66,12 @@ xwirecmp cmp 0 cparasitic c=20f
 * Trapezoidal steps of up to 10 ns take 40% fewer time points than gear at 2 ns, and moved the
 * residual by under 0.01 mV at tt.
 .options method=trap
-.tran 10n {t_first+5*read_period-10n}
+.tran 10n {t_first+reads*read_period-10n}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vref_drv) v(clk) v(rst_n) v(cal_done) v(cal_sat) v(sample) v(vdda) v(vddl)
+save v(out) v(pd) v(vref_drv) v(clk) v(rst_n) v(cal_done) v(cal_sat) v(sample) v(vdda) v(vddl)
 + v(xchannel.b0) v(xchannel.b1) v(xchannel.b2) v(xchannel.b3) v(xchannel.b4) v(xchannel.b5)
 run
 
@@ -82,7 +84,7 @@ let b2 = v(xchannel.b2)
 let b3 = v(xchannel.b3)
 let b4 = v(xchannel.b4)
 let b5 = v(xchannel.b5)
-wrdata channel.txt v(out) reference v(clk) v(rst_n) v(cal_done) v(cal_sat) v(sample) v(vdda) v(vddl)
+wrdata channel.txt v(out) v(pd) reference v(clk) v(rst_n) v(cal_done) v(cal_sat) v(sample) v(vdda) v(vddl)
 + b0 b1 b2 b3 b4 b5
 .endc
 .end

@@ -27,7 +27,8 @@ def time_final(columns, level_logic, level_analog):
 
 
 def measure(columns, skip=1):
-    """skip: reads after cal_done that only set pd up, before the dark, the light and the second dark read."""
+    """skip: reads after cal_done that only set pd up. Then either a dark read alone, or a dark, a light and a
+    second dark read."""
     time = columns["time"]
     level_logic = column(columns, "vddl")[-1] / 2
     level_analog = column(columns, "vdda")[-1] / 2
@@ -36,27 +37,33 @@ def measure(columns, skip=1):
     if not len(done):
         raise MeasureError("cal_done never rises")
     windows = hold_windows(time, column(columns, "sample"), level_logic, period, after=done[0])
-    if len(windows) < skip + 3:
-        raise MeasureError(f"{len(windows)} holds after cal_done, where {skip} set-up, a dark, a light and a dark read "
-                           "are needed")
+    reads = windows[skip:]
+    if len(reads) not in (1, 3):
+        raise MeasureError(f"{len(windows)} holds after cal_done, where {skip} set-up reads and then either a dark "
+                           "read or a dark, a light and a dark read are needed")
     out, source = column(columns, "out"), column(columns, "reference")
-    (_, dark_start, dark_stop), (_, light_start, light_stop), (_, after_start, after_stop) = windows[skip:skip + 3]
+    _, dark_start, dark_stop = reads[0]
     dark = window_mean(time, out, dark_start, dark_stop)
     reference = window_mean(time, source, dark_start, dark_stop)
-    light = window_mean(time, out, light_start, light_stop)
-    after = window_mean(time, out, after_start, after_stop)
-    reference_after = window_mean(time, source, after_start, after_stop)
-    return {
+    figures = {
         "resid_mv": abs(dark - reference) * 1e3,
-        "resid_after_mv": abs(after - reference_after) * 1e3,
-        "lag_mv": (after - dark) * 1e3,
         "t_final_us": time_final(columns, level_logic, level_analog) * 1e6,
         "code": final_code(columns, level_analog),
         "cal_sat": int(column(columns, "cal_sat")[-1] > level_logic),
         "dark_v": dark,
-        "light_v": light,
-        "light_mv": (light - dark) * 1e3,
     }
+    if len(reads) == 3:
+        (_, light_start, light_stop), (_, after_start, after_stop) = reads[1:]
+        light = window_mean(time, out, light_start, light_stop)
+        after = window_mean(time, out, after_start, after_stop)
+        reference_after = window_mean(time, source, after_start, after_stop)
+        figures |= {
+            "resid_after_mv": abs(after - reference_after) * 1e3,
+            "lag_mv": (after - dark) * 1e3,
+            "light_v": light,
+            "light_mv": (light - dark) * 1e3,
+        }
+    return figures
 
 
 def main():

@@ -57,7 +57,8 @@ def test_set_up_read_is_skipped():
     run["out"] = np.where((run["time"] > 3.6e-6) & (run["time"] < 4.01e-6), VREF + 0.05, run["out"])
     figures = measure(run, skip=1)
     assert figures["resid_mv"] == pytest.approx(2.0, abs=0.01)
-    assert measure(run, skip=0)["resid_mv"] == pytest.approx(50.0, abs=0.01)
+    with pytest.raises(MeasureError):
+        measure(run, skip=0)
 
 
 def test_final_time_runs_from_release_to_last_bit_edge():
@@ -75,6 +76,14 @@ def test_no_calibration_done_fails():
     run["cal_done"] = np.zeros_like(run["time"])
     with pytest.raises(MeasureError):
         measure(run, skip=0)
+
+
+def test_dark_read_alone_gives_the_residual_only():
+    run = channel_run(-1.2e-3)
+    kept = run["time"] < 5.39e-6
+    figures = measure({name: values[kept] for name, values in run.items()}, skip=0)
+    assert figures["resid_mv"] == pytest.approx(1.2, abs=0.01)
+    assert "resid_after_mv" not in figures and "light_mv" not in figures
 
 
 def test_two_reads_are_not_enough():

@@ -1,75 +1,76 @@
 `timescale 1ns / 1ps
 
 module petal_cal_tb;
+  import petal_model::*;
 
   localparam real VREF       = 1.5;
   localparam real PERIOD     = 100.0;   // ns, 10 MHz
-  localparam real SETTLE     = 60.0;    // ns from a trim change to a settled OUT
-  localparam real RESOLVE    = 20.0;    // ns from the strobe to a valid decision
   localparam real LIMIT      = 4000.0;  // ns from reset release to the final code
 
-  // DUT
+  // CHANNEL MODEL WITH PETAL_CAL
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
-  logic       cmp = 1'b0;
+  logic       row_rst_n = 1'b1;
+  logic       row_sel = 1'b0;
   logic       rd_clamp = 1'b0;
   logic       rd_sample = 1'b0;
+  real        light = 0.0;
+  real        vref = VREF;
+  real        out;
   logic       clamp;
   logic       sample;
   logic       swap;
   logic       cmpclk;
+  logic       cmp;
   logic [5:0] trim;
   logic       cal_done;
   logic       cal_sat;
 
-  petal_cal dut (.*);
+  petal_channel dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // CHANNEL MODEL
-  real  offset_buffer = 0.0;
-  real  offset_comparator = 0.0;
-  real  step_volts = 1.4e-3;
-  logic [5:0] settled_code = 6'd32;
-
-  // A trim change reaches OUT after SETTLE, so a strobe in the same cycle as the change sees the old code.
-  always begin
-    @(trim);
-    settled_code <= #(SETTLE) trim;
-  end
-
+  // EXPECTED SEARCH
+  // OUT while calibrating, with the row deselected so that the CDS input stands still.
   function automatic real out_volts(input int code);
-    return VREF + offset_buffer + (code - 32) * step_volts;
+    return buffer(VREF + cds_clamp_step + cds_sample_step) + trim_shift(6'(code)) + buffer_offset;
   endfunction
 
-  // The output holds between strobes, as the SR latch does.
-  always @(posedge cmpclk) begin
-    real inp;
-    real inn;
-    inp = swap ? VREF : out_volts(int'(settled_code));
-    inn = swap ? out_volts(int'(settled_code)) : VREF;
-    #(RESOLVE);
-    cmp = (inp - inn + offset_comparator) > 0.0;
-  end
+  // The comparator's pin as the model decides it, and the search that petal_cal must make on it.
+  function automatic bit cmp_pin(input int code, input bit swapped);
+    real difference;
+    real offset;
+    difference = out_volts(code) - VREF;
+    offset = cmp_offset + cmp_offset_draw;
+    return swapped ? (difference < cmp_residual - offset) : (difference > cmp_residual + offset);
+  endfunction
 
-  // REFERENCE SEARCH
-  // A SAR on a monotonic decision ends at the number of codes from 1 to 63 that are not above.
   function automatic int sar_result(input bit swapped);
-    int count;
-    count = 0;
-    for (int code = 1; code < 64; code++) begin
-      real inp;
-      real inn;
-      bit  high;
-      inp = swapped ? VREF : out_volts(code);
-      inn = swapped ? out_volts(code) : VREF;
-      high = ((inp - inn + offset_comparator) > 0.0) ^ swapped;
-      if (!high) count++;
+    int code;
+    code = 0;
+    for (int bit_index = 5; bit_index >= 0; bit_index--) begin
+      code |= 1 << bit_index;
+      if (cmp_pin(code, swapped) ^ swapped) code &= ~(1 << bit_index);
     end
-    return count;
+    return code;
   endfunction
 
   // MONITORS
+  // Every strobe's decision as petal_cal reads it at the clock edge that ends the strobe cycle.
+  bit decisions[$];
+
+  always @(posedge clk) if (rst_n && cmpclk) decisions.push_back(cmp ^ swap);
+
+  function automatic int run_code(input int first);
+    int code;
+    code = 0;
+    for (int bit_index = 5; bit_index >= 0; bit_index--) begin
+      code |= 1 << bit_index;
+      if (decisions[first + 5 - bit_index]) code &= ~(1 << bit_index);
+    end
+    return code;
+  endfunction
+
   realtime last_trim_change = 0.0;
   int      stray_changes = 0;
 
@@ -87,6 +88,7 @@ module petal_cal_tb;
   end
 
   // COUNTS
+  real natural_step_mv;
   int passed = 0;
   int failed = 0;
   int errors = 0;
@@ -125,10 +127,16 @@ module petal_cal_tb;
                            input real phase, input bit verbose);
     int      code_a;
     int      code_b;
+    int      settled_a;
+    int      settled_b;
+    int      settled;
     int      expected;
     bit      expected_sat;
     bit      in_budget;
     real     residual_mv;
+    real     bound_mv;
+    real     buffer_total_mv;
+    real     comparator_total_mv;
     realtime released;
     realtime done_at;
     realtime final_at;
@@ -137,18 +145,19 @@ module petal_cal_tb;
     logic [5:0] final_code;
 
     errors_before = errors;
-    offset_buffer = buffer_mv * 1e-3;
-    offset_comparator = comparator_mv * 1e-3;
-    step_volts = step_mv * 1e-3;
-    code_a = sar_result(1'b0);
-    code_b = sar_result(1'b1);
-    expected = (code_a + code_b + 1) / 2;
-    expected_sat = (code_a == 0) || (code_a == 63) || (code_b == 0) || (code_b == 63);
+    bound_mv = step_mv + (cmp_residual > 0.0 ? cmp_residual : -cmp_residual) * 1e3;
+    buffer_offset = buffer_mv * 1e-3;
+    cmp_offset_draw = comparator_mv * 1e-3;
+    dac_scale = step_mv / natural_step_mv;
+    settled_a = sar_result(1'b0);
+    settled_b = sar_result(1'b1);
+    settled = (settled_a + settled_b + 1) / 2;
 
     // Reset and release at a given phase after a rising edge
     rst_n = 1'b0;
     rd_clamp = 1'b0;
     rd_sample = 1'b0;
+    decisions.delete();
     repeat (3) @(posedge clk);
     #1;
     check(clamp && sample && !swap && !cmpclk && trim == 6'd32 && !cal_done && !cal_sat,
@@ -190,15 +199,34 @@ module petal_cal_tb;
     check(!swap && !cmpclk && cal_done, "swap, cmpclk or cal_done wrong after calibration");
     check(stray_changes == 0, $sformatf("%0d output changes away from a clock edge", stray_changes));
 
-    // Result
-    residual_mv = (out_volts(int'(trim)) - VREF) * 1e3;
-    in_budget = (buffer_mv <= 25.0) && (buffer_mv >= -25.0) && (comparator_mv <= 12.0) && (comparator_mv >= -12.0);
+    // Result, on the model's OUT once settled
+    residual_mv = (out_at($realtime) - VREF) * 1e3;
+    // The budget holds the channel's whole offsets, the model's own included.
+    buffer_total_mv = (out_volts(32) - VREF) * 1e3;
+    comparator_total_mv = (cmp_offset + cmp_offset_draw) * 1e3;
+    in_budget = (buffer_total_mv <= 25.0) && (buffer_total_mv >= -25.0) && (comparator_total_mv <= 12.0)
+                && (comparator_total_mv >= -12.0);
+    // The code must follow from the decisions taken. Against a settled OUT it may differ by one, since
+    // OUT is still settling from the last trim change at each strobe.
+    check(decisions.size() == 12, $sformatf("%0d strobes, expected 12", decisions.size()));
+    if (decisions.size() == 12) begin
+      code_a = run_code(0);
+      code_b = run_code(6);
+    end else begin
+      code_a = -1;
+      code_b = -1;
+    end
+    expected = (code_a + code_b + 1) / 2;
+    expected_sat = (code_a == 0) || (code_a == 63) || (code_b == 0) || (code_b == 63);
     check(int'(trim) == expected, $sformatf("code %0d, expected %0d (runs %0d and %0d)", trim, expected, code_a, code_b));
+    check(int'(trim) - settled <= 1 && settled - int'(trim) <= 1,
+          $sformatf("code %0d, %0d against a settled OUT (runs %0d and %0d)", trim, settled, settled_a, settled_b));
     check(cal_sat == expected_sat, $sformatf("cal_sat %0b, expected %0b", cal_sat, expected_sat));
     check(done_at > 0.0 && done_at - released <= LIMIT, $sformatf("cal_done %0.1f ns after release", done_at - released));
     check(final_at > released && final_at - released <= LIMIT,
           $sformatf("final code %0.1f ns after release", final_at - released));
-    if (!expected_sat) check(residual_mv <= step_mv && residual_mv >= -step_mv,
+    // The search centres on the comparator's residual, so one step and that residual bound the result.
+    if (!expected_sat) check(residual_mv <= bound_mv && residual_mv >= -bound_mv,
                              $sformatf("residual %0.3f mV beyond one step", residual_mv));
     if (in_budget) check(!cal_sat, "saturated inside the offset budget");
 
@@ -214,8 +242,8 @@ module petal_cal_tb;
   task automatic reset_midway;
     int errors_before;
     errors_before = errors;
-    offset_buffer = 5e-3;
-    offset_comparator = -4e-3;
+    buffer_offset = 5e-3;
+    cmp_offset_draw = -4e-3;
     rst_n = 1'b0;
     repeat (2) @(posedge clk);
     #7 rst_n = 1'b1;
@@ -237,6 +265,14 @@ module petal_cal_tb;
     real steps[2];
     real comparators[5];
     int  index;
+
+    string path;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params=FILE");
+    load(path);
+    noise_on = 1'b0;
+    natural_step_mv = (dac_shift[63] - dac_shift[0]) / 63.0 * 1e3;
+    $display("model parameters from %s: trim step %0.3f mV, comparator offset %0.2f mV", path, natural_step_mv,
+             cmp_offset * 1e3);
 
     phases = '{10.0, 49.0, 51.0, 97.0};
     steps = '{1.27, 1.5};

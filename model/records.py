@@ -1,0 +1,172 @@
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "build" / "model" / "petal_run.vvp"
+CORNERS = ("tt", "ss", "ff")
+VREF = 1.5
+LIMIT_MV = 3.0
+LINE = re.compile(r"^(\w+)(?:\[(\d+)\])?\s+(\S+)$")
+
+
+class RecordError(Exception):
+    pass
+
+
+# PARAMETER FILES
+
+def read_parameters(path):
+    scalars, tables = {}, {}
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such file")
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        found = LINE.match(line.strip())
+        if not found:
+            raise RecordError(f"{path}: unreadable line {line!r}")
+        name, index, value = found[1], found[2], float(found[3])
+        if index is None:
+            scalars[name] = value
+        else:
+            tables.setdefault(name, {})[int(index)] = value
+    return scalars, {name: np.array([values[k] for k in sorted(values)]) for name, values in tables.items()}
+
+
+def block_offsets(path):
+    """The figures that mismatch moves: comparator offset and residual, OUT before trim, and the trim step."""
+    scalars, tables = read_parameters(path)
+    try:
+        hold = VREF + scalars["cds_clamp_step"] + scalars["cds_sample_step"]
+        out = np.interp(hold, tables["buffer_hold"], tables["buffer_out"])
+        shift = tables["dac_shift"]
+        if len(shift) != 64:
+            raise RecordError(f"{path}: {len(shift)} DAC levels")
+        return {"cmp_offset": scalars["cmp_offset"], "cmp_residual": scalars["cmp_residual"],
+                "buffer_offset": out - VREF, "step": (shift[63] - shift[0]) / 63}
+    except KeyError as missing:
+        raise RecordError(f"{path}: no {missing}") from None
+
+
+# MISMATCH DRAWS
+# Each block's mismatch is drawn on its own from a normal distribution with the seeds' mean shift
+# from the mismatch-free run and the seeds' spread.
+
+def draws(nominal, seeds, count, generator):
+    if len(seeds) < 5:
+        raise RecordError(f"{len(seeds)} seeds, where at least 5 are needed for a spread")
+    columns = []
+    for name in ("cmp_offset", "cmp_residual", "buffer_offset", "step"):
+        values = np.array([seed[name] for seed in seeds])
+        if name == "step":
+            values = values / nominal[name]
+            centre = values.mean()
+        else:
+            centre = values.mean() - nominal[name]
+        columns.append(generator.normal(centre, values.std(ddof=1), count))
+    return np.column_stack(columns)
+
+
+def run_model(parameters, *arguments):
+    if not MODEL.is_file():
+        raise RecordError(f"{MODEL}: not built (make model)")
+    result = subprocess.run(["vvp", "-n", str(MODEL), f"+params={parameters}", *arguments],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout:
+        raise RecordError(f"model run failed: {(result.stdout + result.stderr)[-2000:]}")
+    return result.stdout
+
+
+def residuals(parameters, table, folder):
+    path = folder / "draws.txt"
+    np.savetxt(path, table, fmt="%.9g", header="cmp_offset cmp_residual buffer_offset step_scale (V, V, V, ratio)")
+    output = run_model(parameters, "+mode=draws", f"+draws={path}")
+    found = re.findall(r"(?m)^draw (\d+) resid_mv (\S+) code (\d+) cal_sat (\d+)$", output)
+    if len(found) != len(table):
+        raise RecordError(f"{len(found)} results for {len(table)} draws")
+    return np.array([[float(resid), int(code), int(sat)] for _, resid, code, sat in found])
+
+
+# LINEARITY
+
+def linearity(parameters, step, top):
+    output = run_model(parameters, "+mode=linearity", f"+step={step}", f"+max={top}")
+    levels = np.array([[float(a), float(b)] for a, b in re.findall(r"(?m)^level (\S+) out (\S+)$", output)])
+    dark = re.search(r"(?m)^out_dark (\S+)$", output)
+    swing = re.search(r"(?m)^range_v (\S+)$", output)
+    if dark is None or swing is None or len(levels) < 10:
+        raise RecordError("the linearity run printed no out_dark, range_v or levels")
+    drops, outs = levels[:, 0], levels[:, 1] - float(dark[1])
+    linear = outs <= float(swing[1]) + 1e-9
+    gain, intercept = np.polyfit(drops[linear], outs[linear], 1)
+    error = outs[linear] - (gain * drops[linear] + intercept)
+    return {"points": len(drops), "range_v": float(swing[1]), "gain": gain,
+            "inl_mv": float(np.max(np.abs(error)) * 1e3), "top_v": float(drops[linear][-1])}
+
+
+# REPORT
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--nominal", required=True, help="spec/model folder of a mismatch-free model bench run")
+    parser.add_argument("--seeds", required=True, help="spec/model folder of a model bench run with seeds")
+    parser.add_argument("--draws", type=int, default=1000)
+    parser.add_argument("--step", type=float, default=1e-3)
+    parser.add_argument("--max", type=float, default=1.3)
+    parser.add_argument("--command", required=True, help="the command line that made the runs")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args()
+
+    generator = np.random.default_rng(7)
+    work = ROOT / "build" / "records"
+    lines = ["# Model records", "",
+             f"Generated by model/records.py; do not edit. Made by `{arguments.command}`.", "",
+             "Every figure here comes from the real-number model, with parameters from block runs at each corner. "
+             f"The mismatch draws take each block's offset from a normal distribution with the mean shift and "
+             f"the spread that the seeded block runs measured, and calibrate and read once a draw with noise on.", "",
+             "## Residual offset over mismatch draws", "",
+             "| corner | seeds | draws | mean mV | sigma mV | worst mV | over 3 mV | saturated |",
+             "|---|---|---|---|---|---|---|---|"]
+    misses = []
+    linear_rows = []
+    for corner in CORNERS:
+        nominal_path = Path(arguments.nominal) / corner / "params.txt"
+        seed_paths = sorted(Path(arguments.seeds).glob(f"{corner}_*sample_*/params.txt"))
+        nominal = block_offsets(nominal_path)
+        seeds = [block_offsets(path) for path in seed_paths]
+        folder = work / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        table = draws(nominal, seeds, arguments.draws, generator)
+        results = residuals(nominal_path, table, folder)
+        resid, sat = results[:, 0], results[:, 2]
+        over = np.flatnonzero(resid > LIMIT_MV)
+        lines.append(f"| {corner} | {len(seeds)} | {len(resid)} | {resid.mean():.3f} | {resid.std(ddof=1):.3f} | "
+                     f"{resid.max():.3f} | {len(over)} | {int(sat.sum())} |")
+        for index in over:
+            misses.append(f"- {corner}, draw {index}: {resid[index]:.3f} mV (comparator {table[index, 0] * 1e3:.2f} mV, "
+                          f"buffer {table[index, 2] * 1e3:.2f} mV, step scale {table[index, 3]:.3f})")
+        result = linearity(nominal_path, arguments.step, arguments.max)
+        linear_rows.append(f"| {corner} | {result['points']} | {result['gain']:.5f} | {result['range_v']:.3f} | "
+                           f"{result['top_v']:.3f} | {result['inl_mv']:.2f} |")
+
+    lines += ["", "Draws over 3 mV:" if misses else "No draw is over 3 mV.", *misses, "",
+              "## Linearity", "",
+              f"Reads at pd drops in steps of {arguments.step * 1e3:g} mV up to {arguments.max:g} V, noise off. The "
+              "linear range is the OUT swing up to the largest drop at which every secant gain is within 2% of the "
+              "first; the INL is the largest departure from a straight line fitted over that range.", "",
+              "| corner | reads | gain | linear range V | largest linear drop V | INL mV |", "|---|---|---|---|---|---|",
+              *linear_rows, ""]
+    Path(arguments.out).write_text("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RecordError as error:
+        sys.exit(f"model records: {error}")
