@@ -4,7 +4,8 @@ Design review
 The faults below were found in the channel's plan before design work, by reading it against the
 specification and recomputing its budgets without simulation. A second reading added the cases R1
 to R5. The cases 11 to 17 were found in the first cut of the channel, by reading every block and
-bench and by re-running some of them, and D1 and D2 while the core was drawn. Each case that held is
+bench and by re-running some of them, D1 and D2 while the core was drawn, and M1 to M5 while the
+model, the logic's bench and its flow were built. Each case that held is
 listed with its fix and the test or run that covers it. Figures are from the run named in the
 README's results unless a line says otherwise.
 
@@ -141,8 +142,9 @@ README's results unless a line says otherwise.
      - The power bench took the row and column drivers' charge from behavioural sources.
      - moderate
      - Row lines from hv inverters on vdda and column timing from kit buffers on vddl, in every
-       read bench. The logic's own power waits for the flow.
-     - power; the logic's power is listed in signoff/pending under flow
+       read bench. The logic's own power comes from the routed netlist with the gate-level bench's
+       activity, and the README and datasheet add it to the channel's.
+     - power; flow.power_uw
    * - 17
      - CI took 216 CPU-minutes, too many for a two-core machine with its 120-minute limit.
      - serious
@@ -166,3 +168,38 @@ README's results unless a line says otherwise.
        leaves 0.13 mV at ff, as on the schematic.
      - cmp_resolves_1mv in signoff/petal_cmp.toml; comparator_offset and cmp_swap_residual
        extracted
+   * - M1
+     - The logic's bench judged petal_cal against a behavioural channel with a typed-in step and
+       settling time, so nothing tied its cases to the circuit.
+     - moderate
+     - The bench runs around the real-number model with parameters from the block runs at tt
+       (model/params/tt.txt, made by make model-params), in Icarus and Verilator. Its final code
+       must follow from the decisions petal_cal read, and may differ by one code from a settled OUT.
+     - logic_bench, logic_reset
+   * - M2
+     - The routed netlist of petal_cal could fail its bench and the flow bench would still print
+       its slack, since no row read the gate-level failures.
+     - moderate
+     - Own row logic_gate_level on flow.gate_failures, max 0. The flow bench fails only when the
+       gate-level bench stops without a count.
+     - logic_gate_level
+   * - M3
+     - The kit has no sg13g2_stdcell Liberty at 1.08 V and -40 C, so the specification's slow and
+       cold logic corner cannot be timed. The kit's slow library is at 125 C.
+     - minor
+     - None in the project. The slow corner is timed at 1.08 V and 125 C, where the clocked paths
+       keep 52 ns of setup slack on the 100 ns period; listed in signoff/pending.
+     - logic_slack_slow; signoff/pending flow-cold-slow
+   * - M4
+     - The stock ihp-sg13g2 platform's track pitches are swapped against the tech LEF (Metal1 at
+       0.42 um, Metal2 at 0.48 um).
+     - minor
+     - flow/make_tracks.tcl sets the tracks from the LEF's pitches.
+     - logic_route
+   * - M5
+     - The CDS range of 0.759 V is the largest level that the cds_lin bench applies, with every
+       level within 0.23% of the first gain, so the figure is a lower bound and not the 2% edge.
+     - minor
+     - Said in the README and the datasheet. The model's linearity record in 1 mV steps finds the
+       edge at each corner.
+     - cds_range; doc/model_records.md

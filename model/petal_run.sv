@@ -99,6 +99,22 @@ module petal_run;
     #(T_SELECT);
   endtask
 
+  // READ NOISE
+  // The spread of OUT over dark reads.
+  task automatic dark_noise(input int reads, output real rms);
+    real sum;
+    real square;
+    real level;
+    sum = 0.0;
+    square = 0.0;
+    for (int k = 0; k < reads; k++) begin
+      read(0.0, level);
+      sum += level;
+      square += level * level;
+    end
+    rms = $sqrt((square - sum * sum / reads) / (reads - 1));
+  endtask
+
   // SECANT-GAIN RANGE
   // The OUT swing at the largest drop up to which every drop's secant gain is within 2% of the
   // gain at the smallest drop.
@@ -190,18 +206,9 @@ module petal_run;
       $display("out_dark %0.9f", dark);
       $display("range_v %0.6f", range_v);
       if (mode == "dr") begin
-        real sum;
-        real square;
         real rms;
         noise_on = noise_wanted;
-        sum = 0.0;
-        square = 0.0;
-        for (int k = 0; k < reads; k++) begin
-          read(0.0, level);
-          sum += level;
-          square += level * level;
-        end
-        rms = $sqrt((square - sum * sum / reads) / (reads - 1));
+        dark_noise(reads, rms);
         $display("noise_uv %0.3f", rms * 1e6);
         if (rms <= 0.0) $fatal(1, "no read noise: every noise parameter is zero or noise is off");
         $display("dr_db %0.3f", 20.0 * $log10(range_v / rms));
@@ -210,19 +217,12 @@ module petal_run;
 
     // Dark reads with noise on
     else if (mode == "noise") begin
-      real sum;
-      real square;
+      real rms;
       calibrate(released);
       read(0.0, level);
       read(0.0, level);
-      sum = 0.0;
-      square = 0.0;
-      for (int k = 0; k < reads; k++) begin
-        read(0.0, level);
-        sum += level;
-        square += level * level;
-      end
-      $display("noise_uv %0.3f", $sqrt((square - sum * sum / reads) / (reads - 1)) * 1e6);
+      dark_noise(reads, rms);
+      $display("noise_uv %0.3f", rms * 1e6);
     end
 
     // One calibration and dark read per mismatch draw. A draw adds a comparator offset, a comparator

@@ -218,6 +218,48 @@ Every phase holds the 3 mV residual. The worst is 62.5 ns at tt, so the row cali
 runs there at every corner. At ss the worst phase is 50 ns, 0.05 mV above 62.5 ns, and at ff it
 is 12.5 ns, 0.66 mV above. Both stay under half the limit.
 
+## Model, logic and flow
+
+- **Icarus 13 rejected parts of the first model.** A `case` on a string compared zero-width operands
+  at run time, a queue as a function argument was not elaborated, and a package's array could not
+  be indexed by its scoped name. The model uses if-chains, fixed arrays in the module and imported
+  package names.
+- **The two simulators drew different noise.** `$dist_normal` gives other numbers in Icarus and in
+  Verilator from the same seed. The model draws from its own xorshift generator through Box-Muller.
+  The logic bench runs with noise off, and both simulators then pass the same 491 cases.
+- **The logic bench missed 14 of 491 cases by one code.** Its expected code came from a settled OUT,
+  but each strobe comes 100 ns after the last trim change, and the model's buffer is then still
+  0.1% of the step away. The bench now rebuilds each run's code from the decisions that petal_cal
+  read, checks the final code and cal_sat against them exactly, and allows one code against the
+  settled OUT.
+- **Model bench decks too slow.** The buffer deck took 60 CPU s, because whole-code jumps of the DAC
+  bits forced gmin stepping at every DC point, and the comparator deck 33 s with a 0.5 ns step. The
+  bits now ramp between codes and the steps are 1 ns and 5 ns, for 6.5 s and 20 s.
+- **Noise parameters read high at first.** The follower's noise integrated up to GHz gave 224 uV;
+  shaped by the CDS transfer and the two samples 600 ns apart it is 115 uV at tt. The clamp's kT/C
+  picked up the sample switch's term on hold, and on x it divided into the 1 kohm source above
+  100 MHz; x driven straight from its source gives 29.6 uV, near kT over 5 pF. The comparator's
+  input-referred density rises above 10 MHz at its balanced point, so its noise is the white floor
+  over the integration time, an estimate (272, 462 and 304 uV at tt, ss and ff).
+- **The CDS step at ss included the re-clamp.** Closing the clamp again kicks the CDS input by
+  100 mV after the sample opens. Only the part between the clamp's and the sample's opening counts.
+- **The model settles faster than the transistors.** The model's 0.5 V steps settle in 68.9 ns at
+  tt against the settle bench's 79.9 ns, because its buffer is first order with one slew rate. No
+  row rests on the model's settling.
+- **The first planted buffer fault was not caught.** A tail of three units in place of twelve
+  settled in 168 to 181 ns, under 200 ns. The planted slip is now the input pair's length typed as
+  5 um: the settle bench gives 254 to 264 ns, and the model's parameters move with it. On a patched
+  copy, `signoff sim signoff/petal.toml model --corner tt --at chain=0` gave buffer_tau 40.0 ns
+  (8.65 ns unpatched), a trim step of 5.33 mV (1.38 mV), cds_gain 0.7787 (0.7862), t_settle_ns
+  258.6 (68.9) and the model's residual 2.70 mV (0.33 mV).
+- **Channel runs cut by a fifth.** Of the channel bench's 16,080 time points at tt, 35% fall in the
+  calibration and about 1,600 in each read. The bench now stops after the dark read (`reads = 3`),
+  and only dark_after_bright and the model bench run the full-scale read and the dark read after it.
+- **Flow.** The kit's cell models need `sg13g2_udp.v` for their primitives. The stock platform's
+  track pitches are swapped against the tech LEF (Metal1 runs at 0.42 um, Metal2 at 0.48 um), so the
+  flow makes its own tracks. The kit has no Liberty at 1.08 V and -40 C, so the slow corner is timed
+  at 1.08 V and 125 C and the fast one at 1.32 V and -40 C; this stays listed in signoff/pending.
+
 ## Open points
 
 - **Operating points by transient fallback.** In settle, noise, trim and loop, ngspice's gmin and
