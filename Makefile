@@ -39,8 +39,10 @@ model-records: deps rtl model layout
 	rm -rf $(RECORDS)/nominal $(RECORDS)/seeds
 	$(SIGNOFF) sim signoff/petal.toml model --corner tt,ss,ff --samples 0 -j $$(nproc) --out $(RECORDS)/nominal \
 	  > $(RECORDS).nominal.log 2>&1 || { tail -20 $(RECORDS).nominal.log; exit 1; }
-	$(SIGNOFF) sim signoff/petal.toml model --corner tt,ss,ff --samples 20 --at chain=0 -j $$(nproc) \
-	  --out $(RECORDS)/seeds > $(RECORDS).seeds.log 2>&1 || { tail -20 $(RECORDS).seeds.log; exit 1; }
+	@# Without the chain, model_gain has no figure and signoff sim ends non-zero, so records.py checks
+	@# that each seed's run printed all its figures.
+	-$(SIGNOFF) sim signoff/petal.toml model --corner tt,ss,ff --samples 20 --at chain=0 -j $$(nproc) \
+	  --out $(RECORDS)/seeds > $(RECORDS).seeds.log 2>&1
 	$(PYTHON) model/records.py --nominal $(RECORDS)/nominal/spec/model --seeds $(RECORDS)/seeds/spec/model \
 	  --command "make model-records" --out doc/model_records.md
 

@@ -165,7 +165,7 @@ module petal_run;
     if (!$value$plusargs("mode=%s", mode)) mode = "read";
     if (!$value$plusargs("light=%g", drop)) drop = 0.95;
     if (!$value$plusargs("step=%g", step)) step = 0.01;
-    if (!$value$plusargs("max=%g", top)) top = 1.3;
+    if (!$value$plusargs("max=%g", top)) top = 2.0;
     if (!$value$plusargs("reads=%d", reads)) reads = 200;
 
     // One start-up calibration, two set-up reads, a dark, a lit and a dark read

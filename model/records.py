@@ -39,6 +39,12 @@ def read_parameters(path):
     return scalars, {name: np.array([values[k] for k in sorted(values)]) for name, values in tables.items()}
 
 
+def complete(folder):
+    """A model bench run that printed its last figure, so its parameter file is whole."""
+    log = Path(folder) / "command.log"
+    return log.is_file() and re.search(r"(?m)^trim_step_mv = \S+$", log.read_text()) is not None
+
+
 def block_offsets(path):
     """The figures that mismatch moves: comparator offset and residual, OUT before trim, and the trim step."""
     scalars, tables = read_parameters(path)
@@ -116,9 +122,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--nominal", required=True, help="spec/model folder of a mismatch-free model bench run")
     parser.add_argument("--seeds", required=True, help="spec/model folder of a model bench run with seeds")
+    parser.add_argument("--seeds-count", type=int, default=20, help="seeds that every corner must have")
     parser.add_argument("--draws", type=int, default=1000)
     parser.add_argument("--step", type=float, default=1e-3)
-    parser.add_argument("--max", type=float, default=1.3)
+    parser.add_argument("--max", type=float, default=2.0)
     parser.add_argument("--command", required=True, help="the command line that made the runs")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
@@ -137,7 +144,11 @@ def main():
     linear_rows = []
     for corner in CORNERS:
         nominal_path = Path(arguments.nominal) / corner / "params.txt"
-        seed_paths = sorted(Path(arguments.seeds).glob(f"{corner}_*sample_*/params.txt"))
+        seed_folders = sorted(Path(arguments.seeds).glob(f"{corner}_*sample_*"))
+        if len(seed_folders) != arguments.seeds_count or not all(complete(folder) for folder in seed_folders):
+            raise RecordError(f"{corner}: {sum(complete(folder) for folder in seed_folders)} complete seed runs of "
+                              f"{arguments.seeds_count}")
+        seed_paths = [folder / "params.txt" for folder in seed_folders]
         nominal = block_offsets(nominal_path)
         seeds = [block_offsets(path) for path in seed_paths]
         folder = work / corner
