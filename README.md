@@ -11,7 +11,9 @@ second run, and the rounded mean of the two codes cancels the comparator's own o
 The channel is hand-written SPICE on sg13_hv devices, rsil and cap_cmim (`ip/`). The calibration
 logic is synthesisable SystemVerilog (`rtl/petal_cal.sv`) and closes the loop in ngspice through
 d_cosim on Icarus. The core (petal_cds, petal_tdac, petal_cmp) is drawn in Magic by one script
-(`layout/petal_core.tcl`) and simulated extracted.
+(`layout/petal_core.tcl`) and simulated extracted. A real-number SystemVerilog model of the channel
+(`model/petal_channel.sv`), with `petal_cal` in its loop, takes its parameters from block runs at
+each corner and carries the records too long for CI. The datasheet is `doc/datasheet.md`.
 
 ```
  photodiode (bench model)          VREF 1.5 V, shared, through 1 kohm, 5 pF on chip
@@ -30,38 +32,48 @@ d_cosim on Icarus. The core (petal_cds, petal_tdac, petal_cmp) is drawn in Magic
 
 ## Results
 
-Figures below come from the CI run of `make test` on a clean clone of commit 23d8476 (`signoff run`
-on each configuration, 137 CPU-minutes and 37 minutes on 8 cores with four runs at a time). It ended
-SIGNOFF OPEN for `signoff/petal.toml`, every failure being on the pending list, and SIGNOFF PASS for
-the three drawn blocks. The drawn core (petal_cds, petal_tdac, petal_cmp) is simulated from its
-extracted netlist (capacitance only) in every bench through it. petal_pixel, petal_sink,
-petal_lsf, petal_buf, petal_bias, petal_lsup and the kit's buffers stay schematic, with the kit's
-junction estimates and our own wire loads. A bench can be rerun alone with
-`signoff sim signoff/petal.toml BENCH --corner CORNER`.
+Figures below come from the CI run of `make test` on a clean clone of commit 0837ee5, with an
+empty HOME (`signoff run` on each configuration). It took 145.4 CPU-minutes and 39.7 minutes on 8
+cores with four runs at a time, and ended SIGNOFF PASS for all four configurations:
+`signoff/petal.toml` and the three drawn blocks. The drawn core (petal_cds, petal_tdac,
+petal_cmp) is simulated from its extracted netlist (capacitance only) in every bench through it.
+petal_pixel, petal_sink, petal_lsf, petal_buf, petal_bias, petal_lsup and the kit's buffers stay
+schematic, with the kit's junction estimates and our own wire loads, so signoff labels these rows
+schematic. A bench can be rerun alone with `signoff sim signoff/petal.toml BENCH --corner CORNER`.
 
 | row | limit | tt | ss | ff | bench | extracted in the run (the rest schematic) |
 |---|---|---|---|---|---|---|
-| residual offset, no mismatch | 3 mV max | 0.12 | 0.89 | 0.36 | channel | core |
+| residual offset, no mismatch | 3 mV max | 0.11 | 0.89 | 0.36 | channel | core |
 | residual offset, worst of 8 seeds | 3 mV max | 1.15 | 0.38 | 1.05 | channel | core |
 | final code held after reset release | 4 us max | 2.95 | 2.75 | 2.95 | channel | core |
-| CDS linear range, gain error within 2% | 0.6 V min | | 0.76 | | cds_lin | core |
+| CDS linear range, gain error within 2% | 0.6 V min | | 0.76 (largest level applied) | | cds_lin | core |
 | ripple, 100 mV p-p 10 MHz, worst phase | 10 mV max | 1.71 | 1.71 | 1.75 | ripple | core |
 | settling of a 0.5 V step to 1 mV | 200 ns max | 79.9 | 81.4 | 72.5 | settle | DAC (buffer and bias schematic) |
 | read noise, estimate from .noise | 600 uV max (350 stretch) | 171 | 146 | 199 | noise | CDS and DAC |
-| power, both supplies, read cycle | 2.4 mW max | 1.19 | | | power | core |
+| power, both supplies, read cycle | 2.4 mW max | 1.19 (1.22 with petal_cal) | | | power, flow | core |
 | comparator offset, sigma of 20 seeds | 8 mV max | 1.70 | 1.70 | 1.72 | cmp_os | comparator |
 | trim reach | 40 mV min | 43.3 | 42.9 | 44.1 | trim | DAC (buffer and bias schematic) |
-| buffer phase margin with 5 pF | 60 deg min | 79.8 | 80.6 | 79.0 | loop | DAC (buffer and bias schematic) |
+| buffer phase margin with 5 pF | 60 deg min | 79.8 | 80.6 | 79.1 | loop | DAC (buffer and bias schematic) |
 | DAC reference phase margin | 60 deg min | 84.2 | 90.2 | 76.3 | loop | none: the bias's loop is schematic |
 | bias start-up, 1 us ramp (100 us ramp) | 5 us max | 0.86 (0) | 0.79 (0) | 0.94 (0) | startup | DAC (bias schematic) |
-| model against transistors, CDS gain | 1% max | not built | | | model | |
-| logic bench failures, unknown outputs after reset | 0 | not built | | | logic | |
-| logic slack at slow and fast corners, violations | 0 ns min, 0 | not built | | | flow | |
+| model against transistors, CDS gain | 1% max | 0.18 | 0.12 | 0.23 | model | core in both |
+| dynamic range on the model | 64 dB min (stretch) | 77.4 | 77.2 | 76.2 | model | model |
+| logic bench failures (Icarus and Verilator), unknown outputs after reset | 0, 0 | 0, 0 | | | logic | |
+| logic slack, slow and fast library, 5% derate | 0 ns min | 0.291, 0.123 | | | flow | routed logic |
+| routing, antenna and DRC violations of the logic | 0 | 0 | | | flow | routed logic |
+
+The CDS range is the swing at the largest light level that the cds_lin bench applies, where the
+gain is still within 0.23% of the first level's, so it is a lower bound. The model puts the 2%
+edge at 1.07 V at ss. The model bench compares the model's gain with that of the transistor
+channel bench, run in the same command on the same netlists, at the full-scale pd drop of 0.90 V
+(gains 0.666, 0.662 and 0.668). The flow uses the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) libraries, because the kit has none at 1.08 V and -40 C; this is listed in
+`signoff/pending`.
 
 The project adds rows of its own for the supply crossings that no locked corner pairs, the part
-of the comparator's offset that the swap leaves, and the repairs of the first cut. They come from
-the same run, with the drawn blocks extracted and the rest schematic (the up-shifter alone is
-schematic, and the start-up rows have the bias schematic):
+of the comparator's offset that the swap leaves, the repairs of the first cut and the routed
+logic's gate-level run. They come from the same run, with the drawn blocks extracted and the rest
+schematic (the up-shifter alone is schematic, and the start-up rows have the bias schematic):
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -74,13 +86,16 @@ schematic, and the start-up rows have the bias schematic):
 | dark read right after a full-scale read | 3 mV max | 0.08 | 0.92 | 0.54 | channel |
 | 48 DAC units against VREF over the replica resistor | within 5% | 0.69 | 0.39 | 1.10 | startup |
 | vrst against vdda - VREF / 4 | within 20 mV | -1.05 | -0.64 | -1.72 | startup |
+| routed petal_cal in the Icarus bench, failures | 0 | 0 | | | flow |
 
 Each drawn block's own configuration passed DRC, LVS and its row in the same run: petal_cds
 (CDS gain 0.787, 0.788, 0.786 at tt, ss, ff, at least 0.76, and the layout fault caught),
 petal_tdac (trim reach 43.3, 42.9, 44.1 mV, and its schematic fault caught by LVS) and petal_cmp
-(no wrong decision at 1 mV). The circuit fault of petal.toml (the vbdac diode with twelve units)
-and the logic fault were caught. Each
-block's shortest bench also ran at the crossings, with every row met (`doc/crossings.md`).
+(no wrong decision at 1 mV). The three faults of petal.toml were caught: the vbdac diode with
+twelve units (trim_range), the buffer's input pair drawn 5 um long (settling, 254 to 264 ns when
+it was planted; the model's buffer time constant moves from 8.7 to 40 ns and its trim step from
+1.38 to 5.33 mV, `doc/design-notes.md`) and the logic fault (function_tt). Each block's shortest
+bench also ran at the crossings, with every row met (`doc/crossings.md`).
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -105,6 +120,9 @@ Both commands install the Python packages of `requirements.txt` and draw the cor
 | `make crossings` | each block's shortest bench at the four crossings that no locked corner pairs | `doc/crossings.md` (generated) |
 | `make ripple-phases` | calibration and reads under 100 mV p-p ripple on vdda at eight phases and three corners | printed; the last run is in `doc/design-notes.md` |
 | `make forced-offset` | the channel with about 30 mV of buffer offset planted in a copy of the tree | printed |
+| `make model-records` | model bench at every corner, mismatch-free and with 20 seeds, then 1,000 mismatch draws a corner and the linearity in 1 mV steps on the model | `doc/model_records.md` (generated) |
+| `make model-params` | model bench at tt; its parameters feed the logic's bench | `model/params/tt.txt` (generated) |
+| `make datasheet RUN=...` | the electrical table and the curves from a sign-off run | `doc/datasheet.md` table, `doc/*.png` |
 
 ## Operating conditions
 
@@ -126,7 +144,7 @@ Three conditions must hold at the release of `rst_n`:
 ## Read sequence
 
 After `cal_done`, `clamp` and `sample` follow `rd_clamp` and `rd_sample`. One read takes 1.4 us,
-with every edge on the 10 MHz grid (times from the start of the read):
+with every edge on a clock edge, rising or falling (times from the start of the read):
 
 | time | event |
 |---|---|
@@ -153,7 +171,7 @@ layouts, so every bench through them simulates the extracted netlists.
 | block | size | content |
 |---|---|---|
 | petal_cds | 155.5 x 179.5 um | 5 x 5 array of cap_cmim units, Ch in the centre, the four Cc units on the diagonals, 20 dummies; switches in a row under the array |
-| petal_tdac | 92.1 x 29.9 um | 63 unit sinks in 4 rows of 16 with a dummy at each row end, each bit's centroid at the centre; one cascode and steering pair a bit below |
+| petal_tdac | 92.4 x 29.9 um | 63 unit sinks in 4 rows of 16 with a dummy at each row end, each bit's centroid at the centre; one cascode and steering pair a bit below |
 | petal_cmp | 65.3 x 29.0 um | ABBA input pair, latch and swap mirrored about the centre, inputs between vss lines, vddl well apart |
 
 Pictures of the three blocks are `doc/layout_petal_cds.png`, `doc/layout_petal_tdac.png` and
@@ -165,9 +183,11 @@ Pictures of the three blocks are `doc/layout_petal_cds.png`, `doc/layout_petal_t
 |---|---|
 | `ip/` | one subcircuit a block, and the top `petal_channel` |
 | `rtl/` | `petal_cal.sv` |
+| `model/` | the real-number model, its run top, the parameters at tt for the logic's bench, and the records script |
+| `flow/` | petal_cal through the stock OpenROAD flow: script, configuration, SDC and reports |
 | `layout/` | the Magic script of the drawn core, and the script that renders its pictures |
 | `benches/` | ngspice decks, one a bench, and their shared stimulus |
 | `meas/` | Python measurement code that the decks' post scripts run |
 | `tests/` | pytest tests, logic benches, the d_cosim smoke deck, planted faults and cases |
 | `signoff/` | configurations, the locked limits, the crossings' configuration and the pending list |
-| `doc/` | design notes, the review table, the crossings and the layout pictures |
+| `doc/` | datasheet, design notes, the review table, the crossings, the model records, the curves and the layout pictures |

@@ -262,6 +262,14 @@ is 12.5 ns, 0.66 mV above. Both stay under half the limit.
 
 ## Open points
 
+- **Comparator noise under mismatch.** In the seeded model bench runs of `make model-records` the
+  comparator's noise estimate ranges from 270 uV to 59 mV, because its balanced point is set for the
+  mismatch-free offset. The mismatch draws therefore use each corner's mismatch-free estimate (272,
+  462 and 304 uV), and only CI's mismatch-free runs give the model its comparator noise.
+- **CI time.** The clean-clone run of 0837ee5 took 145.4 CPU-minutes and 39.7 minutes on 8 cores
+  at four runs at a time, above the 30 minutes aimed at. The channel bench's 27 calibrations take
+  about half of it, and the model bench adds one channel run a corner.
+
 - **Operating points by transient fallback.** In settle, noise, trim and loop, ngspice's gmin and
   source stepping fail and its transient fallback finds the operating point, which signoff notes.
   The bias cell has a zero-current state. The figures of those benches show the running state at

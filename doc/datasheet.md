@@ -1,0 +1,275 @@
+# PETAL datasheet
+
+PETAL is one column readout channel for an industrial machine-vision image sensor on IHP SG13G2.
+It reads a 3T pixel by clamp-and-sample CDS, signal level first and reset level second, and holds
+the difference on a 1 pF capacitor behind a unity-gain folded-cascode buffer that drives OUT into
+5 pF. OUT sits at VREF in the dark and rises with light.
+
+At every release of `rst_n` the channel trims its own output offset against the shared reference
+VREF. A 6-bit current DAC in the buffer's folding nodes is set by two successive-approximation
+searches, the second with the comparator's inputs swapped, and the rounded mean of the two codes
+cancels the comparator's own offset. The analog blocks are hand-written SPICE on sg13_hv devices,
+rsil and cap_cmim (`ip/`, top cell `petal_channel`). The calibration logic `petal_cal`
+(`rtl/petal_cal.sv`) is synthesisable SystemVerilog on the logic supply.
+
+Every figure here comes from the clean CI run of commit 0837ee5, which ran `signoff run` whole on
+each configuration and ended in SIGNOFF PASS on all four, unless a line names another run. In that
+run the drawn core (petal_cds, petal_tdac, petal_cmp) was simulated from its extracted layout
+(capacitance only) in every bench that contains it. The pixel, sink, follower, buffer, bias, level
+shifters and the kit's buffers were simulated from their schematics with the kit's junction
+estimates and our wire loads. Model figures come from the real-number model with parameters from
+block runs made in the same run.
+
+## Pins
+
+The IP is `petal_channel` together with `petal_cal`.
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| `pd` | analog | vdda | photodiode node of the pixel, where the photodiode connects, reset to vrst by the pixel's PMOS |
+| `row_rst_n` | input | vdda | pixel reset from the sensor's row driver, low resets |
+| `row_sel` | input | vdda | row select from the sensor's row driver, high puts the pixel on the column |
+| `vref` | analog input | vdda | shared reference at 1.5 V, with 5 pF of cap_cmim inside at the comparator |
+| `out` | analog output | vdda | held CDS level, VREF in the dark and rising with light; drives 5 pF |
+| `clk` | input | vddl | 10 MHz clock of petal_cal |
+| `rst_n` | input | vddl | reset of petal_cal, low resets; its rising edge starts the calibration |
+| `rd_clamp` | input | vddl | clamp switch from the sensor's column timing once `cal_done` is high, high closes it |
+| `rd_sample` | input | vddl | sample switch from the sensor's column timing once `cal_done` is high, high closes it |
+| `trim[5:0]` | output | vddl | trim code, 32 during reset and held after `cal_done` |
+| `cal_done` | output | vddl | high from the end of the calibration until the next reset |
+| `cal_sat` | output | vddl | high when either search ended at code 0 or 63 |
+| `vdda` | supply | | analog supply |
+| `vddl` | supply | | logic supply |
+| `vss` | ground | | the one ground of both domains |
+
+The logic and the analog channel are joined inside the IP by the nets below. In the testbenches
+each output of petal_cal reaches the channel through a kit `sg13g2_buf_1` on vddl, and every line
+into the analog side passes a `petal_lsup` up to vdda.
+
+| petal_cal | petal_channel | function |
+|---|---|---|
+| `clamp` (out) | `clamp` (in) | clamp switch, high closes it |
+| `sample` (out) | `sample` (in) | sample switch, high closes it |
+| `swap` (out) | `swap` (in) | comparator input swap, high during the second search |
+| `cmpclk` (out) | `cmpclk` (in) | comparator strobe |
+| `trim[k]` (out) | `tk` (in) | DAC bit k, for k = 0 to 5 |
+| `cmp` (in) | `cmp` (out) | comparator decision at vddl, high when `inp` is above `inn` (OUT above VREF with `swap` low) |
+
+## Operating conditions
+
+| condition | min | typ | max | unit |
+|---|---|---|---|---|
+| vdda | 3.0 | 3.3 | 3.6 | V |
+| vddl | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 105 | C |
+| clock `clk` | | 10 | | MHz |
+| VREF | | 1.5 | | V |
+| VREF source resistance | | | 1 | kohm |
+| load on OUT | | 5 | | pF |
+
+The corners are tt (3.3 V, 1.2 V, 27 C), ss (3.0 V, 1.08 V, -40 C, passives wcs) and ff (3.6 V,
+1.32 V, 105 C, passives bcs). Each block's shortest bench also ran at the supply and temperature
+crossings that these corners do not pair (`doc/crossings.md`).
+
+In the testbenches the row lines come from two-inverter drivers on vdda through 1 kohm with 1 ns
+edges, the column timing from kit buffers on vddl, and the photodiode is a current source beside
+20 fF. The column carries an estimated 2 pF of wire inside `petal_channel`. A full-scale read
+drops pd by 0.95 V and moves OUT by about 0.6 V.
+
+## Reset and calibration
+
+Three conditions must hold when `rst_n` rises:
+
+- Both supplies have been valid for at least 6 us. On a 1 us ramp the bias current comes within
+  2% of its final value no later than 0.94 us after vdda reaches 90% (bias_startup row).
+- No row is selected.
+- No row reset toggles until `cal_done` rises.
+
+The testbenches start the clock ten periods before the release. petal_cal counts rising edges of
+`clk` after `rst_n` rises, as below.
+
+| edge | action |
+|---|---|
+| 1 and 2 | the synchroniser takes in the release, with clamp and sample closed, code 32 and `swap` low |
+| 4 | the clamp opens |
+| 5 | the sample opens, so the hold keeps the dark level at code 32 with the switches' charge |
+| 6 to 18 | run A, six trials from the MSB down, each a settling cycle and a strobe cycle (`cmpclk` high from edges 7, 9, ... 17), the trial bit kept or cleared at the edge that ends its strobe (8, 10, ... 18) |
+| 18 | code A is stored, the code returns to 32 and `swap` rises |
+| 18 to 30 | run B, the same with the inputs swapped and the decision inverted (strobes from edges 19 to 29) |
+| 30 | the code becomes (A + B + 1) >> 1, `cal_done` and `cal_sat` are set and `swap` falls |
+
+The release is not synchronous with the clock, so `cal_done` rises 2.9 to 3.0 us after it at
+10 MHz. After `cal_done` the code holds until the next reset, and `clamp` and `sample` follow
+`rd_clamp` and `rd_sample` without a clock of delay. A search that saturates is not repeated.
+`cal_sat` is set and the mean code is held. Each search ends up to one step below its null, so the
+mean can miss by -1 to +0.5 steps, and a step is 1.36 to 1.40 mV at OUT in the trim bench.
+
+## Read sequence
+
+One read takes 1.4 us. Times are from the rise of `rd_sample`.
+
+| time | edge |
+|---|---|
+| -400 ns | `row_sel` rises, 50 ns after the previous row is released |
+| 0 | `rd_sample` rises while `rd_clamp` is high |
+| 250 ns | `rd_clamp` falls, so the signal level is stored on the clamp capacitor |
+| 350 ns | `row_rst_n` falls and the pixel resets |
+| 550 ns | `row_rst_n` rises |
+| 850 ns | `rd_sample` falls, so the reset level is held |
+| 900 ns | `rd_clamp` rises |
+| 950 ns | `row_sel` falls |
+
+The clamp opens exactly six clock periods before the sample, so a supply ripple synchronous with
+the clock is taken at the same phase in both samples and cancels. The clamp closes again before
+the row is deselected to keep the CDS node at VREF while the column falls. OUT is valid during the
+hold, up to the next rise of `rd_sample`, and the figures read it as its mean over the last clock
+period of the hold. Between reads `rd_clamp` is high and `rd_sample` low.
+
+## Electrical characteristics
+
+The table below is written by `doc/datasheet.py` from the run's `spec/values.csv` and the rows of
+`signoff/petal.toml`. A few points read differently from the row's words:
+
+- signoff's netlist column says schematic for every row of this run, although the drawn blocks
+  were simulated from their extracted layout. The column beside it names them, as the cells file
+  of each bench run lists them. The specification sets the CDS range, ripple and settling rows on
+  extracted transistors. The cds_lin and ripple benches had the whole drawn core extracted, and
+  the settle bench only the DAC, with the buffer, bias and pixel chain from their schematics.
+- The CDS range of 0.759 V is the largest light level that the cds_lin bench applies. Every level
+  stays within 0.23% of the first level's gain, so the 2% edge lies beyond the bench's reach.
+- Read noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+- The power row covers both supplies over a read cycle at a fixed code, without petal_cal, so
+  vddl carries only the level shifters' inputs and the kit buffers (0.1 uW at tt).
+
+<!-- electrical table: generated by doc/datasheet.py, do not edit -->
+Figures from the clean CI run of 0837ee5, as signoff wrote them to spec/values.csv. Min and max run over every corner, mismatch seed and swept condition of the row. Typ is the value at tt, or the worst of them where the row has several at tt. From is the netlist column of values.csv, and the next column names the drawn blocks that the row's bench simulated from their extracted layout.
+
+Specification rows:
+
+| Row | Figure | Limit | Min | Typ (tt) | Max | Unit | From | Extracted in the run | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| `function_tt` | Dark output minus reference after start-up calibration, typical corner, no mismatch (transistors) | 3 max | 0.115 | 0.115 | 0.115 | mV | schematic | petal_cds, petal_cmp, petal_tdac | clean CI run of 0837ee5 |
+| `function_corners` | Dark output minus reference after start-up calibration, every corner, no mismatch (transistors) | 3 max | 0.115 | 0.115 | 0.887 | mV | schematic | petal_cds, petal_cmp, petal_tdac | clean CI run of 0837ee5 |
+| `residual_offset` | Residual output offset after calibration, eight fixed mismatch seeds at every corner (transistors) | 3 max | 0.024 | 1.15 | 1.15 | mV | schematic | petal_cds, petal_cmp, petal_tdac | clean CI run of 0837ee5 |
+| `cal_time` | Final trim code held, from reset release, every corner (transistors) | 4 max | 2.75 | 2.95 | 2.95 | us | schematic | petal_cds, petal_cmp, petal_tdac | clean CI run of 0837ee5 |
+| `cds_range` | CDS linear output range with gain error within 2%, 3.0 V, slow and cold (extracted transistors) | 0.6 min | 0.759 | not at tt | 0.759 | V | schematic | petal_cds, petal_cmp, petal_tdac | clean CI run of 0837ee5 |
+| `ripple` | Held output moved by a 100 mV p-p 10 MHz supply ripple at its worst phase (extracted transistors) | 10 max | 1.71 | 1.71 | 1.75 | mV | schematic | petal_cds, petal_cmp, petal_tdac | clean CI run of 0837ee5 |
+| `settling` | Output settled to 1 mV of a 0.5 V step into 5 pF, every corner (extracted transistors) | 200 max | 72.5 | 79.9 | 81.4 | ns | schematic | petal_tdac | clean CI run of 0837ee5 |
+| `read_noise` | Read noise at the output with hold kT/C, without photodiode reset noise: an estimate from .noise | 600 max | 146 | 171 | 199 | uV | schematic | petal_cds, petal_tdac | clean CI run of 0837ee5 |
+| `read_noise_stretch` | Stretch: read noise at the output, an estimate from .noise | 350 max (stretch) | 146 | 171 | 199 | uV | schematic | petal_cds, petal_tdac | clean CI run of 0837ee5 |
+| `power` | Power from both supplies over a read cycle, 3.3 V, typical corner (transistors) | 2.4 max | 1.19 | 1.19 | 1.19 | mW | schematic | petal_cds, petal_cmp, petal_tdac | clean CI run of 0837ee5 |
+| `comparator_offset` | StrongARM comparator input offset, sigma of 20 fixed mismatch seeds, every corner (transistors) | 8 max | 1.7 | 1.7 | 1.72 | mV | schematic | petal_cmp | clean CI run of 0837ee5 |
+| `trim_range` | Trim DAC reach at the output, the lesser of the shifts at codes 0 and 63 from mid-code (transistors) | 40 min | 42.9 | 43.3 | 44.1 | mV | schematic | petal_tdac | clean CI run of 0837ee5 |
+| `buffer_stability` | Phase margin of the unity-gain buffer's loop with its output load, every corner (transistors) | 60 min | 79 | 79.8 | 80.6 | deg | schematic | petal_tdac | clean CI run of 0837ee5 |
+| `dac_reference_stability` | Phase margin of the loop that sets the trim DAC's reference current, every corner (transistors) | 60 min | 76.3 | 84.2 | 90.2 | deg | schematic | petal_tdac | clean CI run of 0837ee5 |
+| `bias_startup` | Self-biased bias generator within 2% of its final current after supply ramps of 1 and 100 us | 5 max | 0 | 0.862 | 0.943 | us | schematic | petal_tdac | clean CI run of 0837ee5 |
+| `model_gain` | Real-number model against the transistors on CDS gain, parameters from block runs at each corner | 1 max | 0.116 | 0.181 | 0.232 | % | model | petal_cds, petal_cmp, petal_tdac | clean CI run of 0837ee5 |
+| `dynamic_range_stretch` | Stretch: dynamic range on the model, linear output range over read noise | 64 min (stretch) | 76.2 | 77.4 | 77.4 | dB | model | petal_cds, petal_cmp, petal_tdac | clean CI run of 0837ee5 |
+| `logic_bench` | Failures of the calibration logic's self-checking bench around the model, Verilator and Icarus | 0 max | 0 | 0 | 0 |  | configured | none | clean CI run of 0837ee5 |
+| `logic_reset` | Outputs unknown after reset in the Icarus reset test | 0 max | 0 | 0 | 0 |  | configured | none | clean CI run of 0837ee5 |
+| `logic_slack_slow` | Worst setup or hold slack at the slow corner, 5% derate, routed logic | 0 min | 0.291 | 0.291 | 0.291 | ns | configured | none | clean CI run of 0837ee5 |
+| `logic_slack_fast` | Worst setup or hold slack at the fast corner, 5% derate, routed logic | 0 min | 0.123 | 0.123 | 0.123 | ns | configured | none | clean CI run of 0837ee5 |
+| `logic_route` | Routing and DRC violations left in the routed logic | 0 max | 0 | 0 | 0 |  | configured | none | clean CI run of 0837ee5 |
+
+Own rows:
+
+| Row | Figure | Limit | Min | Typ (tt) | Max | Unit | From | Extracted in the run | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| `lsup_delay` | Up-shifter delay into a transmission-gate load and wire, worst edge, every corner (transistors) | 5 max | 1.48 | 1.65 | 2.2 | ns | schematic | none | clean CI run of 0837ee5 |
+| `lsup_crossings` | Up-shifter delay with VDDA at both ends of its range, slow-cold and fast-hot corners (transistors) | 5 max | 1.48 | not at tt | 2.2 | ns | schematic | none | clean CI run of 0837ee5 |
+| `lsup_levels` | Up-shifter outputs within 10% of both rails each half period (transistors) | 1 min | 1 | not at tt | 1 |  | schematic | none | clean CI run of 0837ee5 |
+| `cmp_decision` | Comparator decision at vddl from the logic clock edge, under 0.1 mV overdrive, every corner (transistors) | 40 max | 8.35 | 9.56 | 10.6 | ns | schematic | petal_cmp | clean CI run of 0837ee5 |
+| `cmp_decision_crossing` | Comparator decision with VDDA 3.0 V and VDDL 1.32 V (transistors) | 40 max | 7.24 | not at tt | 7.24 | ns | schematic | petal_cmp | clean CI run of 0837ee5 |
+| `cmp_swap_residual` | Comparator offset that the input swap leaves, every one of 20 mismatch seeds (transistors) | -0.3 to 0.3 | -0.082 | 0.111 | 0.178 | mV | schematic | petal_cmp | clean CI run of 0837ee5 |
+| `calibration_under_ripple` | Residual offset after calibrating and reading under 100 mV p-p 10 MHz ripple on vdda, worst phase, every corner (transistors) | 3 max | 0.561 | 0.773 | 1.23 | mV | schematic | petal_cds, petal_cmp, petal_tdac | clean CI run of 0837ee5 |
+| `dark_after_bright` | Dark read after a full-scale read against the reference, every corner (transistors); the lag is printed | 3 max | 0.0819 | 0.0819 | 0.919 | mV | schematic | petal_cds, petal_cmp, petal_tdac | clean CI run of 0837ee5 |
+| `dac_reference_final` | 48 DAC units against VREF over a replica of the reference resistor, after start-up, every corner (transistors) | -5 to 5 | 0.388 | 0.69 | 1.1 | % | schematic | petal_tdac | clean CI run of 0837ee5 |
+| `vrst_final` | vrst against vdda - VREF / 4 after start-up, every corner (transistors) | -20 to 20 | -1.72 | -1.05 | -0.644 | mV | schematic | petal_tdac | clean CI run of 0837ee5 |
+| `logic_gate_level` | Failures of the self-checking bench around the model with petal_cal as its routed netlist, Icarus | 0 max | 0 | 0 | 0 |  | configured | none | clean CI run of 0837ee5 |
+<!-- end of electrical table -->
+
+## Model, logic and flow
+
+The real-number model `model/petal_channel.sv` holds the channel's equations and `petal_cal`
+unchanged. Its parameters come from the model bench's block runs at each corner: the follower
+transfer from pd to the CDS input, the CDS gain and its two switch steps, the buffer's transfer,
+time constant and slew rates, the DAC's 64 levels, the comparator's offset, residual, delay and
+noise, and the noise of each block from .noise (estimates). The same bench runs the transistor
+channel bench and compares the CDS gain.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| CDS gain, transistors | 0.6662 | 0.6624 | 0.6679 | |
+| CDS gain, model | 0.6650 | 0.6616 | 0.6663 | |
+| model against transistors | 0.18% | 0.12% | 0.23% | 1% |
+| linear output range, model | 1.29 V | 1.07 V | 1.32 V | |
+| read noise, model (estimate) | 174 uV | 148 uV | 204 uV | |
+| dynamic range, model | 77.4 dB | 77.2 dB | 76.2 dB | 64 dB (stretch) |
+| comparator noise, estimate | 272 uV | 462 uV | 304 uV | |
+| one calibration and read, transistors over model CPU time | 658 | 1058 | 679 | |
+
+The model's range is found in pd drops of 10 mV up to 2 V. At tt and ff it reaches the end of the
+follower table, which stops at pd = 1.0 V, so there it is a lower bound. `make model-records`
+calibrates the model over 1,000 mismatch draws at each corner, with each block's offset drawn from
+the spread of 20 seeded block runs and noise on, and sweeps the chain in 1 mV steps
+(`doc/model_records.md`). No draw is over 3 mV. The worst are 1.75, 2.20 and 1.65 mV at tt, ss
+and ff.
+
+`petal_cal` passes its self-checking bench around the model in Icarus and in Verilator (491 cases
+each, no failure) and its reset test in Icarus (no unknown output). Through the kit's stock
+OpenROAD flow on sg13g2_stdcell it is 223 cells and 3,366 um2 of cell area. The flow is timed with
+a 5% derate on the kit's slow library (1.08 V, 125 C) and fast library (1.32 V, -40 C), the only
+ones at these supplies.
+
+| figure | value | limit |
+|---|---|---|
+| worst setup or hold slack, slow library | 0.291 ns (hold; setup 9.2 ns) | 0 ns min |
+| worst setup or hold slack, fast library | 0.123 ns (hold; setup 9.7 ns) | 0 ns min |
+| routing, antenna and DRC violations | 0 | 0 |
+| failures of the routed netlist in the Icarus bench | 0 | 0 |
+| power at 10 MHz, typical library, activity of the bench | 26.4 uW | |
+
+The worst setup figure is the 10 ns bound on `rst_n` into the synchroniser; the clocked paths keep
+52 ns. The channel and its logic together draw 1.22 mW at tt (1.195 mW from the power row and
+0.026 mW from the flow).
+
+## Curves
+
+The curves are made by `doc/plots.py` from the same run. Each picture names its corner, its
+netlist and the run in its lower right corner.
+
+![CDS transfer](cds_transfer.png)
+
+OUT against the pd drop from the dark read at ss (3.0 V, -40 C), with the secant gain error
+against the first light level on the right axis and the 2% bound.
+
+![Start-up calibration](calibration_trace.png)
+
+The trim code and OUT - VREF at tt from the release of `rst_n` to the end of the search, in which
+both searches end at code 32.
+
+![Output settling](settling.png)
+
+OUT minus its final value after the rising and falling 0.5 V steps of the settle bench at tt,
+with the 1 mV band and the last exit from it.
+
+![Read noise](read_noise.png)
+
+The noise densities at the output at tt, the chain weighted by the two samples 600 ns apart, with
+the running integral of their sum, an estimate from .noise.
+
+![Trim transfer](trim_transfer.png)
+
+OUT's shift from code 32 against the trim code at tt, from the model bench's DAC runs, with the
+40 mV reach that the trim_range row asks at both ends.
+
+## Layout
+
+The drawn core is placed by `layout/petal_core.tcl` in Magic. Sizes are the bounding boxes of the
+GDS from the same run.
+
+| block | size | picture |
+|---|---|---|
+| petal_cds | 155.5 x 179.5 um | `layout_petal_cds.png` |
+| petal_tdac | 92.4 x 29.9 um | `layout_petal_tdac.png` |
+| petal_cmp | 65.3 x 29.0 um | `layout_petal_cmp.png` |
