@@ -35,7 +35,10 @@ each corner and carries the records too long for CI. The datasheet is `doc/datas
 Figures below come from the CI run of `make test` on a clean clone of commit 0837ee5, with an
 empty HOME (`signoff run` on each configuration). It took 145.4 CPU-minutes and 39.7 minutes on 8
 cores with four runs at a time, and ended SIGNOFF PASS for all four configurations:
-`signoff/petal.toml` and the three drawn blocks. The drawn core (petal_cds, petal_tdac,
+`signoff/petal.toml` and the three drawn blocks. A second clean-clone run, of the commit after it
+(3fff3bd, which changes documents only), gave the same figures and verdicts in 163.3 CPU-minutes
+and 44.5 minutes. That is over CI's budget of 150 CPU-minutes and over the 30 minutes aimed at on 8
+cores, and stands in `signoff/pending`. The drawn core (petal_cds, petal_tdac,
 petal_cmp) is simulated from its extracted netlist (capacitance only) in every bench through it.
 petal_pixel, petal_sink, petal_lsf, petal_buf, petal_bias, petal_lsup and the kit's buffers stay
 schematic, with the kit's junction estimates and our own wire loads, so signoff labels these rows

@@ -267,8 +267,11 @@ is 12.5 ns, 0.66 mV above. Both stay under half the limit.
   mismatch-free offset. The mismatch draws therefore use each corner's mismatch-free estimate (272,
   462 and 304 uV), and only CI's mismatch-free runs give the model its comparator noise.
 - **CI time.** The clean-clone run of 0837ee5 took 145.4 CPU-minutes and 39.7 minutes on 8 cores
-  at four runs at a time, above the 30 minutes aimed at. The channel bench's 27 calibrations take
-  about half of it, and the model bench adds one channel run a corner.
+  at four runs at a time, and that of 3fff3bd, with the same figures, 163.3 CPU-minutes and 44.5
+  minutes, so the same work varies by an eighth with how the runs meet on the cores. Both are above
+  the 30 minutes aimed at, and the second is over the 150 CPU-minute budget (signoff/pending). The
+  channel bench's 27 calibrations take about half of it, and the model bench adds one channel run
+  a corner.
 
 - **Operating points by transient fallback.** In settle, noise, trim and loop, ngspice's gmin and
   source stepping fail and its transient fallback finds the operating point, which signoff notes.
