@@ -2,23 +2,28 @@ petal channel: start-up calibration through petal_cal, then a dark, a full-scale
 
 .include channel_parts.inc
 
-.param t_valid=1.1u t_rstn={t_valid+6u} t_clock={t_rstn-1u}
+.param t_valid=1.1u t_rstn={t_valid+6u} t_ripple={t_rstn-1u}
 .param t_first=11.2u cpd=20f
-* reads=3 stops after the dark read; 5 adds the full-scale read and a dark read after it
-.param reads=3
+* reads=2 stops after the dark read; 4 adds the full-scale read and a dark read after it
+.param reads=2
 
 * SUPPLIES FROM 0 V
-* ripple is a square wave on vdda, peak to peak, synchronous with the clock, rising ripple_delay
-* after a falling clock edge. At 0 it only adds breakpoints where the clock has them already.
+* ripple is a square wave on vdda, peak to peak, on the clock's 100 ns grid from 1 us before the
+* reset release, rising ripple_delay after a falling clock edge, and it goes on through the reads.
+* At 0 it is one flat pulse, so that its edges cost no time steps.
 .param ripple=0 ripple_delay=0
 vddaramp vdda_ramp 0 pwl(0 0 0.1u 0 {t_valid} {vdd})
-vripple vdda vdda_ramp pulse({-ripple/2} {ripple/2} {t_clock+ripple_delay} 1n 1n 49n 100n)
+vripple vdda vdda_ramp pulse({-ripple/2} {ripple/2} {t_ripple+ripple_delay} 1n 1n 49n 100n {ripple > 0 ? 0 : 1})
 vddl vddl 0 pwl(0 0 0.1u 0 {t_valid} {vddl})
 
 * CLOCK AND RESET ON VDDL
-* The clock starts ten periods before the reset release. The logic is held in reset until then and
-* nothing analog sees the clock, and each edge costs the simulator a dozen time steps.
-vclkgate clkgate 0 pulse(0 1 {t_clock+50n} 1n 1n 49n 100n)
+* No analog node sees the clock, only petal_cal, and each of its edges costs the simulator a dozen
+* time steps. So it gives two rising edges before the reset release, where the logic is held, and
+* one a period after it up to t_cal_max, the cal_time limit: by then petal_cal holds its code, its step counter stands
+* still and the read switches pass straight through it. A calibration that is slower than the limit
+* is left without cal_done, and the bench fails.
+.param t_cal_max=4u
+vclkgate clkgate 0 pulse(0 1 {t_rstn-150n} 1n 1n 49n 100n {floor(t_cal_max/100n+2.5)})
 bclk clk_drv 0 v=v(vddl)*v(clkgate)
 rclk clk_drv clk 1k
 xwireclk clk 0 cparasitic c=20f
@@ -28,14 +33,17 @@ rrst rst_drv rst_n 1k
 xwirerst rst_n 0 cparasitic c=20f
 
 * READS AFTER CALIBRATION
-* Two set-up reads, a dark read, a full-scale read and a dark read again. pd starts from 0 V, and
-* the first reset pulls vrst down as it charges pd, so the second read brings pd to the level that
-* every later reset leaves. The last read shows what a full-scale reset leaves behind.
+* A set-up read, a dark read, a full-scale read and a dark read again. pd starts from 0 V. The
+* power-up reset 1 us before the reset release charges it, and vrst, which that charge pulls down,
+* is back long before the reads. That reset has the row deselected, so it leaves pd a few tens of mV
+* off the level of a read's reset, and the set-up read brings pd to the level that every later reset
+* leaves. The last read shows what a full-scale reset leaves behind.
 .include read_cycle.inc
+.param wake_at={t_rstn-1u}
 
 * PHOTODIODE
 * light only between the dark read and the full-scale read, 0.95 V on pd
-vlight light 0 pulse(0 1 {t_first+2*read_period+t_deselect} 1n 1n 399n 10u)
+vlight light 0 pulse(0 1 {t_first+read_period+t_deselect} 1n 1n 399n 10u)
 bphoto pd 0 i={cpd*0.95/0.4u}*v(light)
 cpd pd 0 {cpd}
 

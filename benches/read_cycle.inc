@@ -20,7 +20,14 @@ xn2 out mid vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 .ends row_driver
 
 vselgate selgate 0 pulse(0 {vdd} {t_first-t_select} 1n 1n {t_select+t_deselect-1n} {read_period})
-vrstgate rstgate 0 pulse({vdd} 0 {t_first+t_reset} 1n 1n {t_release-t_reset-1n} {read_period})
+vrstgate rstgate rstgate_wake pulse({vdd} 0 {t_first+t_reset} 1n 1n {t_release-t_reset-1n} {read_period})
+
+* POWER-UP RESET
+* A deck that sets wake_at above 0 after including this file resets the row once from wake_at, with
+* the row deselected, for as long as a read's reset, as the sensor resets every row at power-up.
+.param wake_at=0
+vrstwake rstgate_wake 0 pwl(0 0 {wake_at+1n} 0 {wake_at+2n} {-vdd*(wake_at > 0)}
++ {wake_at+t_release-t_reset} {-vdd*(wake_at > 0)} {wake_at+t_release-t_reset+1n} 0)
 xrowsel selgate rowsel_drv vdda 0 row_driver
 xrowrst rstgate rowrst_drv vdda 0 row_driver
 rrowsel rowsel_drv row_sel 1k

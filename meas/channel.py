@@ -26,17 +26,24 @@ def time_final(columns, level_logic, level_analog):
     return max(edges) - release
 
 
+def holds_after_calibration(columns):
+    """The hold windows of the reads after cal_done first rises, as hold_windows gives them."""
+    time = columns["time"]
+    level_logic = column(columns, "vddl")[-1] / 2
+    period = clock_period(time, column(columns, "clk"), level_logic)
+    done = crossings(time, column(columns, "cal_done"), level_logic, +1)
+    if not len(done):
+        raise MeasureError("cal_done never rises")
+    return hold_windows(time, column(columns, "sample"), level_logic, period, after=done[0])
+
+
 def measure(columns, skip=1):
     """skip: reads after cal_done that only set pd up. Then either a dark read alone, or a dark, a light and a
     second dark read."""
     time = columns["time"]
     level_logic = column(columns, "vddl")[-1] / 2
     level_analog = column(columns, "vdda")[-1] / 2
-    period = clock_period(time, column(columns, "clk"), level_logic)
-    done = crossings(time, column(columns, "cal_done"), level_logic, +1)
-    if not len(done):
-        raise MeasureError("cal_done never rises")
-    windows = hold_windows(time, column(columns, "sample"), level_logic, period, after=done[0])
+    windows = holds_after_calibration(columns)
     reads = windows[skip:]
     if len(reads) not in (1, 3):
         raise MeasureError(f"{len(windows)} holds after cal_done, where {skip} set-up reads and then either a dark "

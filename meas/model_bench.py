@@ -244,7 +244,7 @@ def write_parameters(path, found, corner, decks):
 def channel_deck(runner):
     """benches/channel.spice as signoff would run it, through the full-scale read, with the logic linked in and pd
     and clamp saved."""
-    text = assemble(CHANNEL_DECK, runner.header, runner.netlist, {"reads": 5})
+    text = assemble(CHANNEL_DECK, runner.header, runner.netlist, {"reads": 4})
     if not LOGIC.is_file():
         raise BenchError(f"{LOGIC} is missing")
 
@@ -279,7 +279,7 @@ def with_vectors(text, command, vectors):
     return "\n".join(lines)
 
 
-def chain(folder, skip=2):
+def chain(folder, skip=1):
     columns = load(folder / "channel.txt")
     figures = channel_measure(columns, skip)
     drop = params.pd_drop(columns, skip)
@@ -333,7 +333,7 @@ def need(values, names, run):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--skip", type=int, default=2, help="reads after cal_done that only set pd up")
+    parser.add_argument("--skip", type=int, default=1, help="reads after cal_done that only set pd up")
     arguments = parser.parse_args()
     folder = run_folder()
     header, netlist = (Path(os.environ.get(name, "")) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))

@@ -1,6 +1,7 @@
 import numpy as np
 
-from meas.wave import MeasureError, clock_period, column, crossings, hold_windows, window_mean
+from meas.channel import holds_after_calibration
+from meas.wave import MeasureError, column, crossings, window_mean
 
 
 def finite(*arrays):
@@ -34,11 +35,7 @@ def pd_drop(columns, skip):
     """
     time = columns["time"]
     level = column(columns, "vddl")[-1] / 2
-    period = clock_period(time, column(columns, "clk"), level)
-    done = crossings(time, column(columns, "cal_done"), level, +1)
-    if not len(done):
-        raise MeasureError("cal_done never rises")
-    windows = hold_windows(time, column(columns, "sample"), level, period, after=done[0])
+    windows = holds_after_calibration(columns)
     if len(windows) < skip + 2:
         raise MeasureError(f"{len(windows)} holds after cal_done, where {skip} set-up, a dark and a light read are needed")
     clamp_opens = crossings(time, column(columns, "clamp"), level, -1)

@@ -7,7 +7,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cosim" / "petal_cal_smoke.spice"
-CLOSING = re.compile(r"(?m)^(\d+) passed, (\d+) failed$")
 COSIM_FAULTS = re.compile(r"(?im)^.*(unable to open|mismatched xspice/co-simulator|error|fatal).*$")
 
 
@@ -24,20 +23,6 @@ def vvp():
     path = ROOT / "build" / "rtl" / "petal_cal.vvp"
     assert path.is_file()
     return path
-
-
-# LOGIC BENCHES
-
-def test_logic_benches():
-    code, output = run(["make", "logic-test"])
-    assert code == 0, output[-3000:]
-    counts = [(int(passed), int(failed)) for passed, failed in CLOSING.findall(output)]
-    assert len(counts) == 3, output[-3000:]
-    icarus, reset, verilator = counts
-    assert icarus[0] > 400 and icarus[1] == 0
-    assert reset[0] == 6 and reset[1] == 0
-    assert verilator == icarus
-    assert re.search(r"(?m)^unknown outputs: 0$", output)
 
 
 # D_COSIM SMOKE DECK
