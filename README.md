@@ -111,7 +111,7 @@ specification, DRC, LVS and the extraction. Only a run whose last line is SIGNOF
 off; SIGNOFF OPEN means every failure is on the pending list.
 
 ```
-make run     # calibrate and read at tt: prints the trim code and the dark and light levels
+make run     # calibrate and read at tt: prints the residual, the calibration time, the trim code and the dark level
 make test    # what CI runs: logic and measurement tests, then signoff run on each configuration
 ```
 
@@ -121,10 +121,11 @@ Both commands install the Python packages of `requirements.txt` and draw the cor
 | target | what it runs | where the result goes |
 |---|---|---|
 | `make crossings` | each block's shortest bench at the four crossings that no locked corner pairs | `doc/crossings.md` (generated) |
-| `make ripple-phases` | calibration and reads under 100 mV p-p ripple on vdda at eight phases and three corners | printed; the last run is in `doc/design-notes.md` |
+| `make ripple-phases` | calibration and reads under 100 mV p-p ripple on vdda at eight phases and three corners | printed; the last run, with one of its 48 runs stopped by the simulator, is in `doc/design-notes.md` |
 | `make forced-offset` | the channel with about 30 mV of buffer offset planted in a copy of the tree | printed |
 | `make model-records` | model bench at every corner, mismatch-free and with 20 seeds, then 1,000 mismatch draws a corner and the linearity in 1 mV steps on the model | `doc/model_records.md` (generated) |
 | `make model-params` | model bench at tt; its parameters feed the logic's bench | `model/params/tt.txt` (generated) |
+| `make logic-test` | the logic's self-checking bench around the model in Icarus and Verilator, and the reset test, which CI runs as signoff's logic bench | printed |
 | `make datasheet RUN=...` | the electrical table and the curves from a sign-off run | `doc/datasheet.md` table, `doc/*.png` |
 
 ## Operating conditions

@@ -198,25 +198,33 @@ device generators. Figures below are from `signoff run` on each block's own conf
 ## Calibration under supply ripple
 
 `make ripple-phases` calibrates and reads the whole channel with a 100 mV p-p 10 MHz square wave on
-vdda, synchronous with the clock, at eight phases and three corners. The run below was made on the
-schematic, before the core was drawn, with the ripple running from power-up. The table gives the
-residual in mV after calibration, with the final code in brackets. ripple_delay is the time from a
-falling clock edge to the ripple's rising edge.
+vdda, synchronous with the clock, at eight phases and three corners. The run below was made with the
+benches of 7fa2934 (power-up reset, one set-up read, clock up to 4 us after the release), with the
+drawn core extracted and the rest schematic, the ripple running from 1 us before the
+reset release. The table gives the residual in mV after calibration, with the final code in
+brackets. ripple_delay is the time from a falling clock edge to the ripple's rising edge.
 
 | ripple_delay | tt | ss | ff |
 |---|---|---|---|
-| 0 | 0.00 (32) | 0.48 (32) | 0.87 (33) |
-| 12.5 ns | 0.25 (31) | 0.54 (31) | 1.27 (32) |
-| 25 ns | 0.21 (31) | 0.50 (31) | 1.23 (32) |
-| 37.5 ns | 0.18 (31) | 0.08 (31) | 0.85 (32) |
-| 50 ns | 1.51 (30) | 1.55 (30) | 0.36 (31) |
-| 62.5 ns | 1.63 (31) | 1.50 (31) | 0.61 (32) |
-| 75 ns | 1.59 (31) | 1.44 (31) | 0.59 (32) |
-| 87.5 ns | 0.08 (32) | 1.08 (31) | 0.29 (32) |
+| 0 | 0.86 (33) | 0.11 (32) | 0.23 (33) |
+| 12.5 ns | 1.02 (32) | 0.13 (31) | 0.50 (32) |
+| 25 ns | 0.94 (32) | 0.07 (31) | 0.42 (32) |
+| 37.5 ns | 0.53 (32) | 0.37 (31) | 0.04 (32) |
+| 50 ns | 0.79 (31) | 0.64 (31) | 1.17 (31) |
+| 62.5 ns | 0.85 (32) | 0.58 (32) | 1.32 (32) |
+| 75 ns | 0.77 (32) | 0.48 (32) | 1.26 (32) |
+| 87.5 ns | 0.44 (32) | 0.11 (32) | 0.96 (32) |
 
-Every phase holds the 3 mV residual. The worst is 62.5 ns at tt, so the row calibration_under_ripple
-runs there at every corner. At ss the worst phase is 50 ns, 0.05 mV above 62.5 ns, and at ff it
-is 12.5 ns, 0.66 mV above. Both stay under half the limit.
+Every phase holds the 3 mV residual. The worst is 62.5 ns at ff, so the row calibration_under_ripple
+runs there at every corner. At tt the worst phase is 12.5 ns, 0.17 mV above 62.5 ns, and at ss it
+is 50 ns, 0.06 mV above. The run before the core was drawn, with two set-up reads and the clock
+running to the end, also had its worst at 62.5 ns (1.63 mV at tt).
+
+The target also runs dark_after_bright's full-scale and dark reads under the ripple (`reads = 4`).
+One of those 24 runs, ss at ripple_delay 0, stopped with 'timestep too small' at 16.4 us, where the
+ripple's rising edge meets the rising edge of the next row's select on the same 100 ns grid, so the
+target ends in error and that run has no figure. The other 23 held the 3 mV limit (worst 1.43 mV, ff
+at 62.5 ns). No row of CI runs that combination.
 
 ## Model, logic and flow
 
@@ -255,6 +263,18 @@ is 12.5 ns, 0.66 mV above. Both stay under half the limit.
 - **Channel runs cut by a fifth.** Of the channel bench's 16,080 time points at tt, 35% fall in the
   calibration and about 1,600 in each read. The bench now stops after the dark read (`reads = 3`),
   and only dark_after_bright and the model bench run the full-scale read and the dark read after it.
+- **CI over its CPU budget.** Two clean-clone runs took 145.4 and 163.3 CPU-minutes against 150.
+  In the channel bench every edge of the 10 MHz clock cost about 30 time points, even with petal_cal
+  held in reset or done, and the two set-up reads about 870 each. The clock now gives two edges
+  before the reset release and stops 4 us after it, the cal_time limit; a ripple of 0 is one flat
+  pulse; and a power-up reset of the row 1 us before the release charges pd from 0 V, so one set-up
+  read is enough (`reads = 2`, and 4 with the full-scale read). At tt, from one `signoff sim` run of
+  each deck, the nominal run went from 12,907 to 9,940 time points, the one under ripple from 19,424
+  to 15,137 and the one with the full-scale read from 16,080 to 11,967. Against the clean CI run of
+  0837ee5, the mismatch-free residuals moved by 0.1 mV at most (0.11 to 0.05 mV at tt, 0.89 at ss,
+  0.36 to 0.46 mV at ff), those under ripple by 0.09 mV at most (`signoff sim` at each corner), and
+  the model bench's gain error at tt by 0.0001%. The logic's bench ran
+  twice, in pytest and as signoff's logic bench; only signoff's runs now.
 - **Flow.** The kit's cell models need `sg13g2_udp.v` for their primitives. The stock platform's
   track pitches are swapped against the tech LEF (Metal1 runs at 0.42 um, Metal2 at 0.48 um), so the
   flow makes its own tracks. The kit has no Liberty at 1.08 V and -40 C, so the slow corner is timed
