@@ -24,7 +24,7 @@ vrstgate rstgate rstgate_wake pulse({vdd} 0 {t_first+t_reset} 1n 1n {t_release-t
 
 * POWER-UP RESET
 * A deck that sets wake_at above 0 after including this file resets the row once from wake_at, with
-* the row deselected, for as long as a read's reset, as the sensor resets every row at power-up.
+* the row deselected, for as long as a read's reset: the power-up reset of the sensor's rows.
 .param wake_at=0
 vrstwake rstgate_wake 0 pwl(0 0 {wake_at+1n} 0 {wake_at+2n} {-vdd*(wake_at > 0)}
 + {wake_at+t_release-t_reset} {-vdd*(wake_at > 0)} {wake_at+t_release-t_reset+1n} 0)

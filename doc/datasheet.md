@@ -86,8 +86,8 @@ Three conditions must hold when `rst_n` rises:
 - No row reset toggles until `cal_done` rises.
 
 petal_cal counts rising edges of `clk` after `rst_n` rises, as below. The channel bench resets the
-row once, with the row deselected, 1 us before the release, as the sensor resets every row at
-power-up, and the row's reset drivers stay quiet from then on until the reads. Its clock starts two
+row once, with the row deselected, 1 us before the release, for the power-up reset of the
+sensor's rows, and the row lines stay quiet from then on until the reads. Its clock starts two
 periods before the release and stops 4 us after it, the cal_time limit, because nothing analog
 takes the clock and petal_cal holds still once `cal_done` has risen.
 
