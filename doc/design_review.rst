@@ -4,8 +4,8 @@ Design review
 The faults below were found in the channel's plan before design work, by reading it against the
 specification and recomputing its budgets without simulation. A second reading added the cases R1
 to R5. The cases 11 to 17 were found in the first cut of the channel, by reading every block and
-bench and by re-running some of them, D1 and D2 while the core was drawn, and M1 to M5 while the
-model, the logic's bench and its flow were built. Each case that held is
+bench and by re-running some of them, D1 and D2 while the core was drawn, and M1 to M7 while the
+model, the logic's bench and its flow were built and CI was brought within its budget. Each case that held is
 listed with its fix and the test or run that covers it. Figures are from the run named in the
 README's results unless a line says otherwise.
 
@@ -203,3 +203,21 @@ README's results unless a line says otherwise.
      - Said in the README and the datasheet. The model's linearity record in 1 mV steps finds the
        edge at each corner.
      - cds_range; doc/model_records.md
+   * - M6
+     - Clean-clone CI runs took 145.4 and 163.3 CPU-minutes against the budget of 150. The channel
+       bench's clock ran from 1 us before the reset release to the end of the run, each edge about
+       30 time points, and each run read twice only to set pd up.
+     - serious
+     - The clock stops 4 us after the release (the cal_time limit), a ripple of 0 adds no edges,
+       and a power-up reset of the row leaves one set-up read. The logic's bench runs once, in
+       signoff. The clean-clone run of 92c02ce took 114.9 CPU-minutes and 30.6 minutes on 8 cores.
+     - CPU time printed by .ci/run; function_corners, residual_offset, calibration_under_ripple,
+       dark_after_bright, model_gain
+   * - M7
+     - In ``make ripple-phases``, the dark read after a full-scale read under ripple at ss and
+       ripple_delay 0 stopped with 'timestep too small' at 16.4 us, where the ripple's edge meets
+       the next row's select edge on the same 100 ns grid.
+     - minor
+     - None yet: no CI row runs that combination, and the other 23 such runs held 3 mV (worst
+       1.43 mV). The target ends in error, which the README and the design notes say.
+     - make ripple-phases

@@ -261,20 +261,23 @@ at 62.5 ns). No row of CI runs that combination.
   (8.65 ns unpatched), a trim step of 5.33 mV (1.38 mV), cds_gain 0.7787 (0.7862), t_settle_ns
   258.6 (68.9) and the model's residual 2.70 mV (0.33 mV).
 - **Channel runs cut by a fifth.** Of the channel bench's 16,080 time points at tt, 35% fall in the
-  calibration and about 1,600 in each read. The bench now stops after the dark read (`reads = 3`),
+  calibration and about 1,600 in each read. The bench then stopped after the dark read (`reads = 3`, now 2),
   and only dark_after_bright and the model bench run the full-scale read and the dark read after it.
-- **CI over its CPU budget.** Two clean-clone runs took 145.4 and 163.3 CPU-minutes against 150.
-  In the channel bench every edge of the 10 MHz clock cost about 30 time points, even with petal_cal
-  held in reset or done, and the two set-up reads about 870 each. The clock now gives two edges
-  before the reset release and stops 4 us after it, the cal_time limit; a ripple of 0 is one flat
-  pulse; and a power-up reset of the row 1 us before the release charges pd from 0 V, so one set-up
-  read is enough (`reads = 2`, and 4 with the full-scale read). At tt, from one `signoff sim` run of
-  each deck, the nominal run went from 12,907 to 9,940 time points, the one under ripple from 19,424
-  to 15,137 and the one with the full-scale read from 16,080 to 11,967. Against the clean CI run of
+- **CI over its CPU budget.** Two clean-clone runs, of 0837ee5 and 3fff3bd, took 145.4 and 163.3
+  CPU-minutes against 150, and 39.7 and 44.5 minutes on 8 cores at four runs at a time. In the
+  channel bench every edge of the 10 MHz clock cost about 30 time points, even with petal_cal held
+  in reset or done, and the two set-up reads about 870 each. The clock now gives two edges before
+  the reset release and stops 4 us after it, the cal_time limit; a ripple of 0 is one flat pulse;
+  and a power-up reset of the row 1 us before the release charges pd from 0 V, so one set-up read is
+  enough (`reads = 2`, and 4 with the full-scale read). At tt, from one `signoff sim` run of each
+  deck, the nominal run went from 12,907 to 9,940 time points, the one under ripple from 19,424 to
+  15,137 and the one with the full-scale read from 16,080 to 11,967. Against the clean CI run of
   0837ee5, the mismatch-free residuals moved by 0.1 mV at most (0.11 to 0.05 mV at tt, 0.89 at ss,
   0.36 to 0.46 mV at ff), those under ripple by 0.09 mV at most (`signoff sim` at each corner), and
-  the model bench's gain error at tt by 0.0001%. The logic's bench ran
-  twice, in pytest and as signoff's logic bench; only signoff's runs now.
+  the model bench's gain error at tt by 0.0001%. The clean CI run of 92c02ce gives the same to 0.01
+  mV. The logic's bench ran twice, in pytest and as signoff's logic bench; only signoff's runs now.
+  The clean-clone run of 92c02ce took 114.9 CPU-minutes and 30.6 minutes on 8 cores at four runs at
+  a time, with every configuration in SIGNOFF PASS.
 - **Flow.** The kit's cell models need `sg13g2_udp.v` for their primitives. The stock platform's
   track pitches are swapped against the tech LEF (Metal1 runs at 0.42 um, Metal2 at 0.48 um), so the
   flow makes its own tracks. The kit has no Liberty at 1.08 V and -40 C, so the slow corner is timed
@@ -286,13 +289,6 @@ at 62.5 ns). No row of CI runs that combination.
   comparator's noise estimate ranges from 270 uV to 59 mV, because its balanced point is set for the
   mismatch-free offset. The mismatch draws therefore use each corner's mismatch-free estimate (272,
   462 and 304 uV), and only CI's mismatch-free runs give the model its comparator noise.
-- **CI time.** The clean-clone run of 0837ee5 took 145.4 CPU-minutes and 39.7 minutes on 8 cores
-  at four runs at a time, and that of 3fff3bd, with the same figures, 163.3 CPU-minutes and 44.5
-  minutes, so the same work varies by an eighth with how the runs meet on the cores. Both are above
-  the 30 minutes aimed at, and the second is over the 150 CPU-minute budget (signoff/pending). The
-  channel bench's 27 calibrations take about half of it, and the model bench adds one channel run
-  a corner.
-
 - **Operating points by transient fallback.** In settle, noise, trim and loop, ngspice's gmin and
   source stepping fail and its transient fallback finds the operating point, which signoff notes.
   The bias cell has a zero-current state. The figures of those benches show the running state at
