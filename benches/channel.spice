@@ -19,9 +19,9 @@ vddl vddl 0 pwl(0 0 0.1u 0 {t_valid} {vddl})
 * CLOCK AND RESET ON VDDL
 * No analog node sees the clock, only petal_cal, and each of its edges costs the simulator a dozen
 * time steps. So it gives two rising edges before the reset release, where the logic is held, and
-* one a period after it up to t_cal_max, the cal_time limit: by then petal_cal holds its code, its step counter stands
-* still and the read switches pass straight through it. A calibration that is slower than the limit
-* is left without cal_done, and the bench fails.
+* one a period after it up to t_cal_max, the cal_time limit: by then petal_cal holds its code, its
+* step counter stands still and the read switches pass straight through it. A calibration that is
+* slower than the limit is left without cal_done, and the bench fails.
 .param t_cal_max=4u
 vclkgate clkgate 0 pulse(0 1 {t_rstn-150n} 1n 1n 49n 100n {floor(t_cal_max/100n+2.5)})
 bclk clk_drv 0 v=v(vddl)*v(clkgate)
