@@ -2,11 +2,11 @@ Design review
 =============
 
 The faults below were found in the channel's plan before design work, by reading it against the
-specification and recomputing its budgets without simulation. A second reading added the cases R1
-to R5. The cases 11 to 17 were found in the first cut of the channel, by reading every block and
-bench and by re-running some of them, D1 and D2 while the core was drawn, and M1 to M7 while the
-model, the logic's bench and its flow were built and CI was brought within its budget. Each case that held is
-listed with its fix and the test or run that covers it. Figures are from the run named in the
+specification and recomputing its budgets without simulation. A second reading added the cases R1 to
+R5. The cases 11 to 17 were found in the first cut of the channel, by reading every block and bench
+and by re-running some of them, D1 and D2 while the core was drawn, and M1 to M7 while the model,
+the logic's bench and its flow were built and CI was brought within its budget. Each case that held
+is listed with its fix and the test or run that covers it. Figures are from the run named in the
 README's results unless a line says otherwise.
 
 .. list-table::

@@ -63,7 +63,7 @@ signoff/petal.toml BENCH --corner CORNER`.
 | bias start-up, 1 us ramp (100 us ramp) | 5 us max | 0.86 (0) | 0.79 (0) | 0.94 (0) | startup | DAC (bias schematic) |
 | model against transistors, CDS gain | 1% max | 0.18 | 0.12 | 0.23 | model | core in both |
 | dynamic range on the model | 64 dB min (stretch) | 77.4 | 77.2 | 76.2 | model | model |
-| logic bench failures (Icarus and Verilator), unknown outputs after reset | 0, 0 | 0, 0 | | | logic | |
+| logic bench failures (Icarus and Verilator), unknown outputs after reset | 0, 0 | 0, 0 | | | logic | none: RTL around the model; the reset test RTL alone |
 | logic slack, slow and fast library, 5% derate | 0 ns min | 0.291, 0.123 | | | flow | routed logic |
 | routing, antenna and DRC violations of the logic | 0 | 0 | | | flow | routed logic |
 
@@ -91,7 +91,7 @@ schematic (the up-shifter alone is schematic, and the start-up rows have the bia
 | dark read right after a full-scale read | 3 mV max | 0.08 | 0.92 | 0.54 | channel |
 | 48 DAC units against VREF over the replica resistor | within 5% | 0.69 | 0.39 | 1.10 | startup |
 | vrst against vdda - VREF / 4 | within 20 mV | -1.05 | -0.64 | -1.72 | startup |
-| routed petal_cal in the Icarus bench, failures | 0 | 0 | | | flow |
+| routed petal_cal in the Icarus bench, failures (routed netlist around the model) | 0 | 0 | | | flow |
 
 Each drawn block's own configuration passed DRC, LVS and its row in the same run: petal_cds
 (CDS gain 0.787, 0.788, 0.786 at tt, ss, ff, at least 0.76, and the layout fault caught),
@@ -113,7 +113,7 @@ specification, DRC, LVS and the extraction. Only a run whose last line is SIGNOF
 off; SIGNOFF OPEN means every failure is on the pending list.
 
 ```
-make run     # calibrate and read at tt: prints the residual, the calibration time, the trim code and the dark level
+make run     # calibrate and read at tt: residual, calibration time, trim code and dark level
 make test    # what CI runs: logic and measurement tests, then signoff run on each configuration
 ```
 

@@ -200,9 +200,9 @@ device generators. Figures below are from `signoff run` on each block's own conf
 `make ripple-phases` calibrates and reads the whole channel with a 100 mV p-p 10 MHz square wave on
 vdda, synchronous with the clock, at eight phases and three corners. The run below was made with the
 benches of 7fa2934 (power-up reset, one set-up read, clock up to 4 us after the release), with the
-drawn core extracted and the rest schematic, the ripple running from 1 us before the
-reset release. The table gives the residual in mV after calibration, with the final code in
-brackets. ripple_delay is the time from a falling clock edge to the ripple's rising edge.
+drawn core extracted and the rest schematic, the ripple running from 1 us before the reset release.
+The table gives the residual in mV after calibration, with the final code in brackets. ripple_delay
+is the time from a falling clock edge to the ripple's rising edge.
 
 | ripple_delay | tt | ss | ff |
 |---|---|---|---|
@@ -261,8 +261,9 @@ at 62.5 ns). No row of CI runs that combination.
   (8.65 ns unpatched), a trim step of 5.33 mV (1.38 mV), cds_gain 0.7787 (0.7862), t_settle_ns
   258.6 (68.9) and the model's residual 2.70 mV (0.33 mV).
 - **Channel runs cut by a fifth.** Of the channel bench's 16,080 time points at tt, 35% fall in the
-  calibration and about 1,600 in each read. The bench then stopped after the dark read (`reads = 3`, now 2),
-  and only dark_after_bright and the model bench run the full-scale read and the dark read after it.
+  calibration and about 1,600 in each read. The bench then stopped after the dark read (`reads = 3`,
+  now 2), and only dark_after_bright and the model bench run the full-scale read and the dark read
+  after it.
 - **CI over its CPU budget.** Two clean-clone runs, of 0837ee5 and 3fff3bd, took 145.4 and 163.3
   CPU-minutes against 150, and 39.7 and 44.5 minutes on 8 cores at four runs at a time. In the
   channel bench every edge of the 10 MHz clock cost about 30 time points, even with petal_cal held
