@@ -35,16 +35,16 @@ each corner and carries the records too long for CI. The datasheet is `doc/datas
 Figures below come from the CI run of `make test` on a clean clone of commit 92c02ce, with an empty
 HOME (`signoff run` on each configuration). It took 114.9 CPU-minutes and 30.6 minutes on 8 cores
 with four runs at a time, against CI's budget of 150 CPU-minutes, and ended SIGNOFF PASS for all
-four configurations: `signoff/petal.toml` and the three drawn blocks. The last clean-clone run, of
-f135df1 (documents and a comment in the channel deck after 92c02ce), gave the same `spec/values.csv`
-and verdicts in 108.0 CPU-minutes and 28.7 minutes on 8 cores. Two earlier clean-clone runs, of
-0837ee5 and 3fff3bd with the channel bench before its cut, took 145.4 and 163.3 CPU-minutes with the
-same figures, so a run's CPU time can vary by an eighth with how the runs meet on the cores. The
-drawn core (petal_cds, petal_tdac, petal_cmp) is simulated from its extracted netlist (capacitance
-only) in every bench through it. petal_pixel, petal_sink, petal_lsf, petal_buf, petal_bias,
-petal_lsup and the kit's buffers stay schematic, with the kit's junction estimates and our own wire
-loads, so signoff labels these rows schematic. A bench can be rerun alone with `signoff sim
-signoff/petal.toml BENCH --corner CORNER`.
+four configurations: `signoff/petal.toml` and the three drawn blocks. Two later clean-clone runs, of
+f135df1 (documents and a comment in the channel deck after 92c02ce) and of bfee05a (documents after
+that), gave the same `spec/values.csv` and verdicts in 108.0 and 103.2 CPU-minutes and 28.7 and 27.5
+minutes on 8 cores. Two earlier clean-clone runs, of 0837ee5 and 3fff3bd with the channel bench
+before its cut, took 145.4 and 163.3 CPU-minutes with the same figures, so a run's CPU time can vary
+by an eighth with how the runs meet on the cores. The drawn core (petal_cds, petal_tdac, petal_cmp)
+is simulated from its extracted netlist (capacitance only) in every bench through it. petal_pixel,
+petal_sink, petal_lsf, petal_buf, petal_bias, petal_lsup and the kit's buffers stay schematic, with
+the kit's junction estimates and our own wire loads, so signoff labels these rows schematic. A bench
+can be rerun alone with `signoff sim signoff/petal.toml BENCH --corner CORNER`.
 
 | row | limit | tt | ss | ff | bench | extracted in the run (the rest schematic) |
 |---|---|---|---|---|---|---|
