@@ -78,20 +78,20 @@ $(BUILD)/logic/verilator/petal_cal_tb: $(MODEL) tests/logic/petal_cal_tb.sv $(RT
 	mkdir -p $(@D)
 	$(VERILATOR) --top-module petal_cal_tb -Mdir $(@D) -o petal_cal_tb $^
 
-# DRAWN CORE
-# One Magic run draws every block and writes one GDS for each. Only the GDS is judged. Magic exits
-# 0 after a Tcl error in batch mode, so the old GDS goes first, and a run that stops half-way
-# leaves none.
+# DRAWN BLOCKS
+# One Magic script a block, each writing its own GDS. Only the GDS is judged. Magic exits 0 after a
+# Tcl error in batch mode, so the old GDS goes first, and a run that stops half-way leaves none.
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN  := $(patsubst %,$(BUILD)/layout/%.gds,petal_cds petal_tdac petal_cmp)
+BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/petal_*.tcl))
+DRAWN  := $(BLOCKS:%=$(BUILD)/layout/%.gds)
 
 layout: $(DRAWN)
 
-$(DRAWN) &: layout/petal_core.tcl
-	rm -rf $(DRAWN) $(BUILD)/layout/core
-	mkdir -p $(BUILD)/layout/core
-	cd $(BUILD)/layout/core && $(MAGIC) $(CURDIR)/$< < /dev/null > magic.log 2>&1 || { rm -f $(DRAWN); tail -30 magic.log; exit 1; }
-	for gds in $(DRAWN); do test -s $$gds || { rm -f $(DRAWN); tail -30 $(BUILD)/layout/core/magic.log; exit 1; }; done
+$(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
+	rm -rf $@ $(BUILD)/layout/$*
+	mkdir -p $(BUILD)/layout/$*
+	cd $(BUILD)/layout/$* && $(MAGIC) $(CURDIR)/$< < /dev/null > magic.log 2>&1 || { rm -f $(CURDIR)/$@; tail -30 magic.log; exit 1; }
+	test -s $@ || { tail -30 $(BUILD)/layout/$*/magic.log; exit 1; }
 
 # PYTHON PACKAGES
 deps: $(BUILD)/.deps
