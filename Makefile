@@ -85,13 +85,22 @@ MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/petal_*.tcl))
 DRAWN  := $(BLOCKS:%=$(BUILD)/layout/%.gds)
 
-layout: $(DRAWN)
+MERGED := $(BLOCKS:%=$(BUILD)/extracted/%.merged.spice)
+
+layout: $(DRAWN) $(MERGED)
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
 	rm -rf $@ $(BUILD)/layout/$*
 	mkdir -p $(BUILD)/layout/$*
 	cd $(BUILD)/layout/$* && $(MAGIC) $(CURDIR)/$< < /dev/null > magic.log 2>&1 || { rm -f $(CURDIR)/$@; tail -30 magic.log; exit 1; }
 	test -s $@ || { tail -30 $(BUILD)/layout/$*/magic.log; exit 1; }
+
+# Benches simulate Magic's extraction with the parallel fingers and the series resistor segments of
+# each device merged and every capacitor kept, which halves the channel's simulation time. With
+# merged set empty, signoff extract writes Magic's own netlist.
+$(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds ip/%.spice signoff/%.toml layout/merge_extracted.py
+	$(SIGNOFF) extract signoff/$*.toml $* -D merged= --to $(BUILD)/extracted/magic --out $(BUILD)/signoff/$*_extract > /dev/null
+	$(PYTHON) layout/merge_extracted.py $(BUILD)/extracted/magic/$*.spice $@
 
 # PYTHON PACKAGES
 deps: $(BUILD)/.deps

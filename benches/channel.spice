@@ -39,7 +39,7 @@ xwirerst rst_n 0 cparasitic c=20f
 * off the level of a read's reset, and the set-up read brings pd to the level that every later reset
 * leaves. The last read shows what a full-scale reset leaves behind.
 .include read_cycle.inc
-.param wake_at={t_rstn-1u}
+.param wake_at={t_rstn-1u} selects={reads}
 
 * PHOTODIODE
 * light only between the dark read and the full-scale read, 0.95 V on pd

@@ -2,16 +2,17 @@ petal_cmp offset by a tracking search, swap low then swap high
 
 .include ../ip/petal_cmp.spice
 .include ../ip/petal_lsup.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vcm=1.5 t_state=2u
+.param vcm=1.5 t_state=4u
 
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
 
 * CLOCK AND SWAP FROM THE LOGIC
-vclk clk_src 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
+* petal_cal strobes every other cycle of its 10 MHz clock, so the comparator's clock is high for
+* 100 ns and low for 100 ns, and the reference line has 100 ns to recover from each reset.
+vclk clk_src 0 pulse(0 {vddl} 100n 1n 1n 99n 200n)
 rclk clk_src clk_l 2k
 xw_clk clk_l 0 cparasitic c=5f
 xlclk clk_l clk clk_b vdda vddl 0 petal_lsup
@@ -21,10 +22,14 @@ xw_swap swap_l 0 cparasitic c=5f
 xlswap swap_l swap swap_b vdda vddl 0 petal_lsup
 
 * REFERENCE SIDE
-* VREF through 1 kohm onto 5 pF of cap_cmim at the pin
+* VREF through r_vref onto the pin's 5 pF, then through the channel's filter, 1 kohm of rsil into
+* 5 pF at the comparator. The default source is the channel bench's.
+.param r_vref=10
 vref vref_src 0 {vcm}
-rref vref_src inn 1k
-xcref inn 0 cap_cmim w=57.7u l=57.7u
+rref vref_src vref {r_vref}
+xcpin vref 0 cap_cmim w=57.7u l=57.7u
+xrcmp vref inn 0 rsil w=1u l=142u
+xccmp inn 0 cap_cmim w=57.7u l=57.7u
 
 * SEARCH
 * track is the comparator's own input difference: the sources' difference with swap low, its
@@ -33,12 +38,12 @@ xcref inn 0 cap_cmim w=57.7u l=57.7u
 * dithers round it once the step is small. The search waits out the first two decisions after the
 * operating point, which can be wrong. With swap low the step then starts at 8 mV and halves every
 * 1.5 periods down to 0.1 mV, so the search reaches 15 mV, over five times the offset's sigma, and has
-* settled after 1.15 us. Halving every period leaves too little reach to undo the overshoot of a
+* settled after 2.3 us. Halving every period leaves too little reach to undo the overshoot of a
 * decision taken half a period late. With swap high the step starts again at 1.6 mV from where the
 * first search ended, which covers what the swap leaves. A smaller last step would not dither
 * faster, because the latch's own hysteresis is about 0.1 mV.
-.param step_last=0.1m halving=150n t_wait=200n
-brate rate 0 v=-{1/100n} * (time > {t_wait}) * max({step_last}, time < {t_state}
+.param step_last=0.1m halving=300n t_wait=400n
+brate rate 0 v=-{1/200n} * (time > {t_wait}) * max({step_last}, time < {t_state}
 + ? 8m * exp(-0.6931 * (time - {t_wait}) / {halving}) : 1.6m * exp(-0.6931 * (time - {t_state}) / {halving}))
 + * tanh((v(out) - {vddl} / 2) / 0.05)
 atrack rate track tracker
@@ -52,6 +57,26 @@ xcbuf inp 0 cap_cmim w=57.7u l=57.7u
 
 xdut inp inn swap swap_b clk clk_b out vdda vddl 0 petal_cmp
 
+* SECOND COMPARATOR
+* With second=1 another channel's comparator strobes on the same vref pin, through its own filter,
+* on the same clock edges through its own clock line and up-shifter. Its out side follows this one's, so it kicks the
+* same way at the same strobes, as the two halves of a split array do while both search near their
+* nulls.
+.param second=0
+.if (second > 0)
+rbuf2 ramp_src inp2 2k
+xcbuf2 inp2 0 cap_cmim w=57.7u l=57.7u
+xrcmp2 vref inn2 0 rsil w=1u l=142u
+xccmp2 inn2 0 cap_cmim w=57.7u l=57.7u
+vclk2 clk2_src 0 pulse(0 {vddl * (second > 0)} 100n 1n 1n 99n 200n)
+rclk2 clk2_src clk2_l 2k
+xw_clk2 clk2_l 0 cparasitic c=5f
+xlclk2 clk2_l clk2 clk2_b vdda vddl 0 petal_lsup
+xdut2 inp2 inn2 swap swap_b clk2 clk2_b out2 vdda vddl 0 petal_cmp
+xw_out2 out2 0 cparasitic c=10f
+xload2 out2_l out2 vddl 0 sg13g2_buf_1
+.endif
+
 * LOGIC INPUT AND WIRE
 xw_out out 0 cparasitic c=10f
 xload out_l out vddl 0 sg13g2_buf_1
@@ -61,27 +86,27 @@ xload out_l out vddl 0 sg13g2_buf_1
 
 .control
 save out ramp_src vref_src vddl vdda#branch
-tran 5n 3.5u
+tran 5n 7u
 
 * Each trip point is the sources' difference at the last rising and the last falling decision of the
 * settled part of a swap state, within one step of 0.1 mV, so the offset is their mean and kickback
 * through unequal source impedances is in it. The delay is taken at the same decisions, from the
 * logic clock's 50% point to out at half vddl. Control blocks see no .param: the settled parts run
-* from 1.2 to 2 us and from 2.7 to 3.5 us.
+* from 2.4 to 4 us and from 5.4 to 7 us.
 let vl = mean(v(vddl))
 let half = vl / 2
 let difference = v(ramp_src) - v(vref_src)
-meas tran up_low find difference when v(out)=$&half rise=last from=1.2u to=2u
-meas tran down_low find difference when v(out)=$&half fall=last from=1.2u to=2u
-meas tran up_high find difference when v(out)=$&half fall=last from=2.7u to=3.5u
-meas tran down_high find difference when v(out)=$&half rise=last from=2.7u to=3.5u
-meas tran t_rise_low when v(out)=$&half rise=last from=1.2u to=2u
-meas tran t_fall_low when v(out)=$&half fall=last from=1.2u to=2u
-meas tran t_rise_high when v(out)=$&half rise=last from=2.7u to=3.5u
-meas tran t_fall_high when v(out)=$&half fall=last from=2.7u to=3.5u
-meas tran out_max max v(out) from=1.2u to=3.5u
-meas tran out_min min v(out) from=1.2u to=3.5u
-meas tran idda avg vdda#branch from=1.2u to=3.5u
+meas tran up_low find difference when v(out)=$&half rise=last from=2.4u to=4u
+meas tran down_low find difference when v(out)=$&half fall=last from=2.4u to=4u
+meas tran up_high find difference when v(out)=$&half fall=last from=5.4u to=7u
+meas tran down_high find difference when v(out)=$&half rise=last from=5.4u to=7u
+meas tran t_rise_low when v(out)=$&half rise=last from=2.4u to=4u
+meas tran t_fall_low when v(out)=$&half fall=last from=2.4u to=4u
+meas tran t_rise_high when v(out)=$&half rise=last from=5.4u to=7u
+meas tran t_fall_high when v(out)=$&half fall=last from=5.4u to=7u
+meas tran out_max max v(out) from=2.4u to=7u
+meas tran out_min min v(out) from=2.4u to=7u
+meas tran idda avg vdda#branch from=2.4u to=7u
 
 * FIGURES
 let vos_mv = 500 * (up_low + down_low)
@@ -93,7 +118,7 @@ let edges[0] = t_rise_low
 let edges[1] = t_fall_low
 let edges[2] = t_rise_high
 let edges[3] = t_fall_high
-let since_clock = edges - 50.5n - 100n * floor((edges - 50.5n) / 100n)
+let since_clock = edges - 100.5n - 200n * floor((edges - 100.5n) / 200n)
 let t_decide_ns = 1e9 * vecmax(since_clock)
 let swing_mv = 1000 * min(out_max - 0.9 * vl, 0.1 * vl - out_min)
 let idda_ua = -1e6 * idda

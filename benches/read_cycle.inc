@@ -8,7 +8,6 @@
 .param read_period=1.4u
 .param t_select=400n t_clamp=250n t_reset=350n t_release=550n t_sample=850n t_reclamp=900n t_deselect=950n
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ROW DRIVERS ON VDDA
 * Two hv inverters, as in the sensor's row drivers, so their charge comes from vdda.
@@ -19,7 +18,10 @@ xp2 out mid vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2
 xn2 out mid vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 .ends row_driver
 
-vselgate selgate 0 pulse(0 {vdd} {t_first-t_select} 1n 1n {t_select+t_deselect-1n} {read_period})
+* A deck that sets selects after including this file selects the row only that many times, so no
+* row edge falls at the very end of its run, where one once stopped the simulator.
+.param selects=1000
+vselgate selgate 0 pulse(0 {vdd} {t_first-t_select} 1n 1n {t_select+t_deselect-1n} {read_period} {selects})
 vrstgate rstgate rstgate_wake pulse({vdd} 0 {t_first+t_reset} 1n 1n {t_release-t_reset-1n} {read_period})
 
 * POWER-UP RESET

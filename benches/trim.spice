@@ -10,7 +10,9 @@ rref vref_src vref 1k
 xcref vref 0 cap_cmim w=58u l=58u
 
 * BIAS
-xbias vref vbn vbnc vbp vbpc vbdac vrst vdda 0 petal_bias
+vbias_sense vdda vdda_bias 0
+xbias vref vbn vbnc vbp vbpc vbdac vrst vdda_bias 0 petal_bias
+.include bias_nodeset.inc
 
 * TRIM BITS
 * Codes 0, 31, 32, 63 for 1.5 us each: b0 to b4 share one pattern and b5 has its own.
@@ -33,8 +35,6 @@ rb5b top_b b5_b 2k
 
 * DAC
 xdac b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b trim_a trim_b vbdac vbnc vdda 0 petal_tdac
-xwa trim_a 0 cparasitic c=10f
-xwb trim_b 0 cparasitic c=10f
 
 * HOLD NODE AT VREF
 rhold vref hold 10k
@@ -43,10 +43,12 @@ xch hold 0 cap_cmim w=26u l=26u
 * BUFFER AND LOAD
 xbuf hold out trim_a trim_b vbn vbnc vbp vbpc vdda 0 petal_buf
 xcl out 0 cap_cmim w=58u l=58u
-xwo out 0 cparasitic c=20f
 
 .control
-save out hold
+save out hold vbias_sense#branch
+op
+let bias_ua = 1e6 * i(vbias_sense)
+echo "bias_ua = $&bias_ua"
 tran 1n 6u
 meas tran out_0 avg v(out) from=1.2u to=1.5u
 meas tran out_31 avg v(out) from=2.7u to=3.0u

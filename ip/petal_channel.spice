@@ -9,7 +9,7 @@ xbuf hold out trim_a trim_b vbn vbnc vbp vbpc vdda vss petal_buf
 
 * TRIM AND COMPARATOR
 xtdac b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b trim_a trim_b vbdac vbnc vdda vss petal_tdac
-xcmp out vref swap_h swap_hb clk_h clk_hb cmp vdda vddl vss petal_cmp
+xcmp out vref_cmp swap_h swap_hb clk_h clk_hb cmp vdda vddl vss petal_cmp
 
 * BIAS
 xbias vref vbn vbnc vbp vbpc vbdac vrst vdda vss petal_bias
@@ -26,7 +26,18 @@ xupt3 t3 b3 b3_b vdda vddl vss petal_lsup
 xupt4 t4 b4 b4_b vdda vddl vss petal_lsup
 xupt5 t5 b5 b5_b vdda vddl vss petal_lsup
 
-* vref at the comparator matches the 5 pF on out, so kickback lands equally on both inputs
+* COMPARATOR REFERENCE FILTER
+* The comparator's reference input kicks into its own 5 pF, the same load as out's, whatever
+* drives the vref pin. The 1 kohm lets the kick leave only over 5 ns, long after the decision.
+xrcmp vref vref_cmp vss rsil w=1u l=142u
+xccmp1 vref_cmp vss cap_cmim w=25.82u l=25.82u
+xccmp2 vref_cmp vss cap_cmim w=25.82u l=25.82u
+xccmp3 vref_cmp vss cap_cmim w=25.82u l=25.82u
+xccmp4 vref_cmp vss cap_cmim w=25.82u l=25.82u
+xccmp5 vref_cmp vss cap_cmim w=25.82u l=25.82u
+
+* VREF PIN DECOUPLING
+* for the clamp's charge and the DAC reference's OTA
 xcref1 vref vss cap_cmim w=25.82u l=25.82u
 xcref2 vref vss cap_cmim w=25.82u l=25.82u
 xcref3 vref vss cap_cmim w=25.82u l=25.82u

@@ -96,6 +96,44 @@ proc centre {name x y {angle 0}} {
     select clear
 }
 
+# DEVICES BY THEIR DIFFUSION
+# Generated MOS with the bottom of its diffusion at y and its gate contacts on side top or
+# bottom, no vias and no guard ring. The generator puts the diffusion 0.095 um off the origin,
+# away from the contacts, so the origin is worked out here.
+proc mos {name device x y w l nf {side top}} {
+    global devices
+    if {$side eq "top"} {
+        set contacts {topc 1 botc 0}
+        set origin [expr {$y + $w / 2.0 + 0.095}]
+    } else {
+        set contacts {topc 0 botc 1}
+        set origin [expr {$y + $w / 2.0 - 0.095}]
+    }
+    place $name $device $x $origin w $w l $l nf $nf m 1 guard 0 viasrc 0 viadrn 0 viagate 0 {*}$contacts
+    set devices($name) [list $x $y $w $l $nf $side]
+}
+
+# x of source or drain strip i of a mos, counted from the left
+proc mos_strip {name i} {
+    lassign $::devices($name) x y w l nf
+    return [expr {$x + ($i - $nf / 2.0) * ($l + 0.38)}]
+}
+
+# y of a mos's gate contact row
+proc mos_gate {name} {
+    lassign $::devices($name) x y w l nf side
+    if {$side eq "top"} {return [expr {$y + $w + 0.22}]}
+    return [expr {$y - 0.22}]
+}
+
+# Metal1 across every gate contact of a mos
+proc mos_gates {name} {
+    lassign $::devices($name) x y w l nf
+    set reach [expr {$nf * ($l + 0.38) / 2.0 - 0.21}]
+    set gy [mos_gate $name]
+    rect metal1 [expr {$x - $reach}] [expr {$gy - 0.08}] [expr {$x + $reach}] [expr {$gy + 0.08}]
+}
+
 proc begin {name} {
     set ::block $name
     load $name

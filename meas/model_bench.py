@@ -23,7 +23,8 @@ LOCK = ROOT / "build" / ".model_bench.lock"
 
 INCLUDE = re.compile(r"""(?im)^\s*\.include\s+["']?([^"'\s]+)["']?\s*$""")
 ERRORS = re.compile(r"(?im)^.*(?:\berror\b|\bfatal\b|aborted|timestep too small|unable to open|could not find|"
-                    r"unknown subckt|unknown model|mismatched xspice/co-simulator|no such vector|cannot open).*$")
+                    r"unknown subckt|unknown model|mismatched xspice/co-simulator|no such vector|cannot open|"
+                    r"transient op started).*$")
 
 # column timing of benches/read_cycle.inc
 CLAMP_TO_SAMPLE = 600e-9

@@ -76,14 +76,25 @@ def settle_times(time, stimulus, output, tolerance=TOLERANCE):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("path", nargs="?")
+    parser.add_argument("--codes", type=int, nargs="+", help="read settle_CODE.txt of the run folder for each code")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE)
     arguments = parser.parse_args()
-    path = arguments.path or run_folder() / "settle.txt"
-    columns = load(path)
-    results = settle_times(columns["time"], column(columns, "step"), column(columns, "out"), arguments.tolerance)
-    up = max(seconds for direction, seconds in results if direction > 0)
-    down = max(seconds for direction, seconds in results if direction < 0)
-    report(t_settle_ns=max(up, down) * 1e9, t_up_ns=up * 1e9, t_down_ns=down * 1e9)
+    if arguments.codes:
+        runs = {code: run_folder() / f"settle_{code}.txt" for code in arguments.codes}
+    else:
+        runs = {None: arguments.path or run_folder() / "settle.txt"}
+
+    figures = {}
+    up = down = 0.0
+    for code, path in runs.items():
+        columns = load(path)
+        results = settle_times(columns["time"], column(columns, "step"), column(columns, "out"), arguments.tolerance)
+        code_up = max(seconds for direction, seconds in results if direction > 0)
+        code_down = max(seconds for direction, seconds in results if direction < 0)
+        if code is not None:
+            figures[f"t_settle_code{code}_ns"] = max(code_up, code_down) * 1e9
+        up, down = max(up, code_up), max(down, code_down)
+    report(t_settle_ns=max(up, down) * 1e9, t_up_ns=up * 1e9, t_down_ns=down * 1e9, **figures)
 
 
 if __name__ == "__main__":

@@ -57,6 +57,12 @@ def test_errors_in_a_log_are_found_and_gmin_notes_are_not():
     assert faults == ["Error: no such vector v(x)"]
 
 
+def test_transient_operating_point_is_a_fault():
+    log = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    faults = [line for line in bench.ERRORS.findall(log) if not bench.benign(line)]
+    assert faults == ["Note: Transient op started"]
+
+
 # PARAMETER FILE
 
 def found_parameters():

@@ -123,3 +123,26 @@ def test_missing_vector_fails(tmp_path, writer, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["settle", str(path)])
     with pytest.raises(MeasureError, match="no vector out"):
         settle.main()
+
+
+@pytest.mark.parametrize("taus", [(12e-9, 30e-9, 18e-9), (30e-9, 12e-9, 18e-9)])
+def test_worst_code_in_both_orders(tmp_path, writer, monkeypatch, capsys, taus):
+    time = grid()
+    for code, tau in zip((0, 32, 63), taus):
+        writer(tmp_path / f"settle_{code}.txt", {"time": time, "v(step)": stimulus(time), "v(out)": response(time, tau, tau)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["settle", "--codes", "0", "32", "63"])
+    settle.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    for code, tau in zip((0, 32, 63), taus):
+        assert float(figures[f"t_settle_code{code}_ns"]) == pytest.approx(first_order_answer(tau) * 1e9, rel=0.01)
+    assert float(figures["t_settle_ns"]) == pytest.approx(first_order_answer(30e-9) * 1e9, rel=0.01)
+
+
+def test_missing_code_run_fails(tmp_path, writer, monkeypatch):
+    time = grid()
+    writer(tmp_path / "settle_0.txt", {"time": time, "v(step)": stimulus(time), "v(out)": response(time, 15e-9, 15e-9)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["settle", "--codes", "0", "63"])
+    with pytest.raises(MeasureError, match="no such file"):
+        settle.main()

@@ -10,6 +10,7 @@ xcref vref 0 cap_cmim w=58u l=58u
 .include ../../ip/petal_tdac.spice
 .include ../../ip/petal_bias.spice
 xbias vref vbn vbnc vbp vbpc vbdac vrst vdda 0 petal_bias
+.include ../bias_nodeset.inc
 
 * TRIM BITS
 * The code is a voltage, so one DC sweep runs through all 64 codes. Code n holds from n to n + 0.5

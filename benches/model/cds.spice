@@ -19,6 +19,7 @@ xcref vref 0 cap_cmim w=58u l=58u
 .include ../../ip/petal_lsup.spice
 .include ../../ip/petal_bias.spice
 xbias vref vbn vbnc vbp vbpc vbdac vrst vdda 0 petal_bias
+.include ../bias_nodeset.inc
 
 * INPUT THROUGH THE FOLLOWER'S OUTPUT RESISTANCE
 vin in_src 0 pwl(0 {in_low} {t_step} {in_low} {t_step+1n} {in_low+in_step})

@@ -13,6 +13,7 @@ xcref vref 0 cap_cmim w=58u l=58u
 .include ../../ip/petal_tdac.spice
 .include ../../ip/petal_bias.spice
 xbias vref vbn vbnc vbp vbpc vbdac vrst vdda 0 petal_bias
+.include ../bias_nodeset.inc
 .include code32.inc
 
 * The follower's own noise is counted apart, so the input's source resistance makes none here.

@@ -19,6 +19,7 @@ xcref vref 0 cap_cmim w=58u l=58u
 .include ../../ip/petal_tdac.spice
 .include ../../ip/petal_bias.spice
 xbias vref vbn vbnc vbp vbpc vbdac vrst vdda 0 petal_bias
+.include ../bias_nodeset.inc
 
 * ROW LINES
 * select high and reset off, both at vdda through the row drivers' output resistance

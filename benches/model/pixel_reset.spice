@@ -19,6 +19,7 @@ xcref vref 0 cap_cmim w=58u l=58u
 .include ../../ip/petal_lsup.spice
 .include ../../ip/petal_bias.spice
 xbias vref vbn vbnc vbp vbpc vbdac vrst vdda 0 petal_bias
+.include ../bias_nodeset.inc
 xpixel pd col row_rst_n row_sel vrst vdda 0 petal_pixel
 xsink col vbn vbnc 0 petal_sink
 xwirecol col 0 cparasitic c=2p
