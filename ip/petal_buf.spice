@@ -1,9 +1,11 @@
 .subckt petal_buf inp out trim_a trim_b vbn vbnc vbp vbpc vdda vss
 
 * INPUT PAIR
-* 0.5 mS at 60 uA sets the loop bandwidth and the trim step; short L keeps Cgs near 8 fF
-xm1 trim_a inp tail vss sg13_hv_nmos w=7.5u l=0.5u ng=1
-xm2 trim_b out tail vss sg13_hv_nmos w=7.5u l=0.5u ng=1
+* 0.57 mS at 60 uA sets the loop bandwidth and the trim step; short L keeps Cgs near 9 fF. Each
+* device is two 3.75 um fingers for the common centroid, which raise gm by 6% against one finger, so
+* L is 0.55 um to keep the trim step within 1.27 to 1.5 mV.
+xm1 trim_a inp tail vss sg13_hv_nmos w=7.5u l=0.55u ng=2
+xm2 trim_b out tail vss sg13_hv_nmos w=7.5u l=0.55u ng=2
 * Twelve units with no cascode, because the low end of the input range leaves no room for one.
 xm3 tail vbn vss vss sg13_hv_nmos w=96u l=2u ng=24
 

@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] procs.tcl]
 
 begin petal_buf
 
-set pair_length 0.5     ;# xm1 and xm2, and their dummies
+set pair_length 0.55    ;# xm1 and xm2, and their dummies
 
 # A device is placed with its channel centred on (x, y) and its gate contacts along side top or
 # bottom, joined in Metal1 (gates bar) or each gate on a contact of its own (gates apart). Its
