@@ -8,7 +8,8 @@ MODEL := model/petal_channel.sv
 # Parameters of the logic's bench, from the model bench's block runs at tt (make model-params).
 MODEL_PARAMS := model/params/tt.txt
 
-.PHONY: rtl model model-params model-records datasheet logic-test deps layout run test forced-offset crossings ripple-phases
+.PHONY: rtl model model-params model-records datasheet logic-test deps layout run test forced-offset crossings ripple-phases \
+        reference-range
 
 PYTHON  := python3
 SIGNOFF := signoff
@@ -148,6 +149,16 @@ crossings: deps rtl layout
 	  --corner ss_hot,ff_low,ss_bcs,ff_wcs --samples 0 -j $$(nproc) --out $(BUILD)/crossings \
 	  > $(BUILD)/crossings.log 2>&1 || { tail -20 $(BUILD)/crossings.log; exit 1; }
 	$(PYTHON) doc/crossings.py $(BUILD)/crossings.log doc/crossings.md
+
+# OUTSIDE CI: VREF SOURCE RANGE
+# The channel without mismatch and with the eight seeds, VREF through 10 ohm and 1 kohm, every
+# corner. The other rows' parameters are pinned so that only these runs are made. A failing run is
+# recorded too, so the simulation's own verdict is left to the script.
+reference-range: deps rtl layout
+	rm -rf $(BUILD)/reference_range
+	-$(SIGNOFF) sim signoff/petal.toml channel --corner tt,ss,ff --samples 8 --at r_vref=10,1000 --at ripple=0 \
+	  --at ripple_delay=0 --at reads=2 -j $$(nproc) --out $(BUILD)/reference_range > $(BUILD)/reference_range.log 2>&1
+	$(PYTHON) doc/reference_range.py $(BUILD)/reference_range/spec/channel doc/reference_range.md
 
 # OUTSIDE CI: CALIBRATION UNDER SUPPLY RIPPLE AT EIGHT PHASES
 # Finds the worst phase that the calibration_under_ripple row is held at.

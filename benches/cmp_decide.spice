@@ -2,7 +2,6 @@ petal_cmp decisions at 1 mV of input difference, swap low and swap high
 
 .include ../ip/petal_cmp.spice
 .include ../ip/petal_lsup.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vcm=1.5
 

@@ -22,13 +22,13 @@ xw_swap swap_l 0 cparasitic c=5f
 xlswap swap_l swap swap_b vdda vddl 0 petal_lsup
 
 * REFERENCE SIDE
-* VREF through r_vref onto the pin's 5 pF, then through the channel's filter, 1 kohm of rsil into
-* 5 pF at the comparator. The default source is the channel bench's.
+* VREF through r_vref onto the pin's 5 pF, then through the channel's filter, 1.4 kohm of rsil
+* into 5 pF at the comparator. The default source is the channel bench's.
 .param r_vref=10
 vref vref_src 0 {vcm}
 rref vref_src vref {r_vref}
 xcpin vref 0 cap_cmim w=57.7u l=57.7u
-xrcmp vref inn 0 rsil w=1u l=142u
+xrcmp vref inn 0 rsil w=1u l=200u
 xccmp inn 0 cap_cmim w=57.7u l=57.7u
 
 * SEARCH
@@ -66,7 +66,7 @@ xdut inp inn swap swap_b clk clk_b out vdda vddl 0 petal_cmp
 .if (second > 0)
 rbuf2 ramp_src inp2 2k
 xcbuf2 inp2 0 cap_cmim w=57.7u l=57.7u
-xrcmp2 vref inn2 0 rsil w=1u l=142u
+xrcmp2 vref inn2 0 rsil w=1u l=200u
 xccmp2 inn2 0 cap_cmim w=57.7u l=57.7u
 vclk2 clk2_src 0 pulse(0 {vddl * (second > 0)} 100n 1n 1n 99n 200n)
 rclk2 clk2_src clk2_l 2k

@@ -28,8 +28,10 @@ xupt5 t5 b5 b5_b vdda vddl vss petal_lsup
 
 * COMPARATOR REFERENCE FILTER
 * The comparator's reference input kicks into its own 5 pF, the same load as out's, whatever
-* drives the vref pin. The 1 kohm lets the kick leave only over 5 ns, long after the decision.
-xrcmp vref vref_cmp vss rsil w=1u l=142u
+* drives the vref pin. The 1.4 kohm lets the kick leave over 7 ns, long after the decision and
+* close to the buffer's own 10 ns on out. With 1 kohm, fast passives at ss left 0.34 mV after the
+* swap.
+xrcmp vref vref_cmp vss rsil w=1u l=200u
 xccmp1 vref_cmp vss cap_cmim w=25.82u l=25.82u
 xccmp2 vref_cmp vss cap_cmim w=25.82u l=25.82u
 xccmp3 vref_cmp vss cap_cmim w=25.82u l=25.82u

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+LAYERS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 WIDTH = 600
 USAGE = "usage: python3 layout/png.py BLOCK [BLOCK ...] (writes doc/layout_BLOCK.png)"
 
@@ -22,8 +22,9 @@ def render(block):
     view.set_config("text-visible", "false")
     view.set_config("cell-box-visible", "false")
     view.load_layout(str(gds), True)
-    if LAYERS.is_file():
-        view.load_layer_props(str(LAYERS))
+    if not LAYERS.is_file():
+        sys.exit(f"{LAYERS} is missing: set PDK_ROOT to the folder that holds ihp-sg13g2")
+    view.load_layer_props(str(LAYERS))
     view.max_hier()
     view.zoom_fit()
 

@@ -412,3 +412,37 @@ def test_garbled_values_fail(project, line):
     path.write_text(path.read_text() + line + "\n")
     assert fill(project) != 0
     assert "an old table" in (project / "datasheet.md").read_text()
+
+
+DROP_DOCUMENT = DOCUMENT + f'''
+{datasheet.DROP_BEGIN}
+A full-scale read drops pd by an old figure.
+{datasheet.DROP_END}
+'''
+
+
+def test_full_scale_drop_from_the_model_runs(project):
+    for corner, drop in (("tt", "0.9012"), ("ss", "0.8987"), ("ff", "0.9234")):
+        folder = project / "run" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"gain_model = 0.66\npd_drop_v = {drop}\n")
+    (project / "datasheet.md").write_text(DROP_DOCUMENT)
+    assert fill(project) == 0
+    text = (project / "datasheet.md").read_text()
+    assert "drops pd by 0.90 to 0.92 V (ff, ss, tt," in text
+    assert "an old figure" not in text
+
+
+def test_full_scale_drop_without_model_runs_fails(project, capsys):
+    (project / "datasheet.md").write_text(DROP_DOCUMENT)
+    assert fill(project) == 1
+    assert "no model bench run printed pd_drop_v" in capsys.readouterr().err
+
+
+def test_garbled_full_scale_drop_fails(project, capsys):
+    folder = project / "run" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("pd_drop_v = 0.9.1\n")
+    (project / "datasheet.md").write_text(DROP_DOCUMENT)
+    assert fill(project) == 1
+    assert "pd_drop_v is" in capsys.readouterr().err

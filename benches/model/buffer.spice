@@ -45,8 +45,6 @@ rb3b b3_b_drv b3_b 2k
 rb4b b4_b_drv b4_b 2k
 rb5b b5_b_drv b5_b 2k
 xdac b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b trim_a trim_b vbdac vbnc vdda 0 petal_tdac
-xwa trim_a 0 cparasitic c=10f
-xwb trim_b 0 cparasitic c=10f
 
 * HOLD NODE
 * The sample switch's on-resistance drives the 1 pF hold capacitor. DC level VREF; in the transient
@@ -54,12 +52,10 @@ xwb trim_b 0 cparasitic c=10f
 vstep step 0 dc 1.5 pwl(0 1.5 100n 1.5 101n 1.51 400n 1.51 401n 2.01 800n 2.01 801n 1.51 1200n 1.51)
 rsample step hold 3k
 xch hold 0 cap_cmim w=26u l=26u
-xwh hold 0 cparasitic c=5f
 
 * BUFFER AND LOAD
 xbuf hold out trim_a trim_b vbn vbnc vbp vbpc vdda 0 petal_buf
 xcl out 0 cap_cmim w=58u l=58u
-xwo out 0 cparasitic c=20f
 
 .control
 set wr_singlescale

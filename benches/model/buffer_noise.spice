@@ -23,7 +23,6 @@ xch hold 0 cap_cmim w=26u l=26u
 
 xbuf hold out trim_a trim_b vbn vbnc vbp vbpc vdda 0 petal_buf
 xcl out 0 cap_cmim w=58u l=58u
-xwo out 0 cparasitic c=20f
 
 .control
 set wr_singlescale

@@ -13,5 +13,3 @@ rb4b b4_b code_high 2k
 rb5 b5 code_high 2k
 rb5b b5_b 0 2k
 xdac b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b trim_a trim_b vbdac vbnc vdda 0 petal_tdac
-xwa trim_a 0 cparasitic c=10f
-xwb trim_b 0 cparasitic c=10f

@@ -2,7 +2,6 @@ petal model: comparator trip points by a tracking search, swap low then swap hig
 
 .include ../../ip/petal_cmp.spice
 .include ../../ip/petal_lsup.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vcm=1.5 t_state=1.6u
 
