@@ -132,10 +132,11 @@ test: deps rtl model layout
 # The case patch goes into a copy of the tracked tree, never into the product.
 forced-offset: deps rtl layout
 	rm -rf $(BUILD)/forced_offset
-	mkdir -p $(BUILD)/forced_offset/build/rtl $(BUILD)/forced_offset/build/layout
+	mkdir -p $(BUILD)/forced_offset/build/rtl $(BUILD)/forced_offset/build/layout $(BUILD)/forced_offset/build/extracted
 	git ls-files -z | xargs -0 cp --parents -t $(BUILD)/forced_offset
 	cp $(BUILD)/rtl/petal_cal.vvp $(BUILD)/forced_offset/build/rtl/
 	cp $(DRAWN) $(BUILD)/forced_offset/build/layout/
+	cp $(MERGED) $(BUILD)/forced_offset/build/extracted/
 	cd $(BUILD)/forced_offset && patch -p1 < tests/cases/forced_offset.patch
 	cd $(BUILD)/forced_offset && $(SIGNOFF) sim signoff/petal.toml channel --corner tt --samples 0 --out build/run
 	@cat $(BUILD)/forced_offset/build/run/spec/channel/tt/post.log
@@ -166,6 +167,6 @@ RIPPLE_DELAYS := 0,12.5n,25n,37.5n,50n,62.5n,75n,87.5n
 
 ripple-phases: deps rtl layout
 	$(SIGNOFF) sim signoff/petal.toml channel --corner tt,ss,ff --samples 0 --at ripple=0.1 \
-	  --at ripple_delay=$(RIPPLE_DELAYS) -j $$(nproc) --out $(BUILD)/ripple_phases \
+	  --at ripple_delay=$(RIPPLE_DELAYS) --at r_vref=10 -j $$(nproc) --out $(BUILD)/ripple_phases \
 	  > $(BUILD)/ripple_phases.log 2>&1 || { tail -20 $(BUILD)/ripple_phases.log; exit 1; }
 	grep -E '^channel ' $(BUILD)/ripple_phases.log

@@ -5,7 +5,10 @@ The faults below were found in the channel's plan before design work, by reading
 specification and recomputing its budgets without simulation. A second reading added the cases R1 to
 R5. The cases 11 to 17 were found in the first cut of the channel, by reading every block and bench
 and by re-running some of them, D1 and D2 while the core was drawn, and M1 to M7 while the model,
-the logic's bench and its flow were built and CI was brought within its budget. Each case that held
+the logic's bench and its flow were built and CI was brought within its budget. The cases 18 to 27
+came from a review of the drawn core, the model, the logic and the flow (those not listed here
+belong to the macro and the pair, which are not built yet), and E1 to E4 were found while the rest
+of the channel was drawn. Each case that held
 is listed with its fix and the test or run that covers it. Figures are from the run named in the
 README's results unless a line says otherwise.
 
@@ -218,6 +221,87 @@ README's results unless a line says otherwise.
        ripple_delay 0 stopped with 'timestep too small' at 16.4 us, where the ripple's edge meets
        the next row's select edge on the same 100 ns grid.
      - minor
-     - None yet: no CI row runs that combination, and the other 23 such runs held 3 mV (worst
-       1.43 mV). The target ends in error, which the README and the design notes say.
+     - The channel bench selects the row only as many times as it reads, so no select edge falls
+       in the run's last moments. The same combination, rerun alone with the drawn channel, read
+       0.17 mV after the full-scale read (``signoff sim``, ss, ripple_delay 0, reads 4).
      - make ripple-phases
+   * - 18
+     - The swap cancelled the comparator's kick only with VREF through about 1 kohm. With 10 ohm of
+       source the channel's residual over the eight seeds reached 3.17 mV at ff.
+     - serious
+     - The reference input comes through 1.4 kohm of rsil into its own 5 pF inside petal_channel,
+       and the pin keeps 5 pF. VREF's source is a bench parameter, 10 ohm by default, where the swap
+       leaves the most.
+     - residual_offset and function_corners at 10 ohm, residual_vref_1k, cmp_swap_residual (seeds,
+       10 ohm), cmp_swap_residual_1k, cmp_swap_residual_shared, make reference-range
+   * - 19
+     - Six of the nine blocks and the kit's buffers were schematic in every bench, so signoff
+       labelled every row of petal.toml schematic, and the buffer behind the settling row was not
+       drawn.
+     - serious
+     - Every block drawn, one Magic script and one configuration of kind analog each; the kit's
+       buffers from the kit's layout. The rows of petal.toml read configured.
+     - signoff/petal_*.toml (DRC, LVS, one row each); the netlist column of spec/values.csv
+   * - 20
+     - doc/crossings.md was older than the comparator's present layout and showed 0.314 and 0.316 mV
+       of swap residual at two crossings.
+     - moderate
+     - Regenerated on the drawn channel, with a row of its own on the swap's residual at the
+       crossings. Every row holds there; the swap leaves 0.19 mV at most.
+     - make crossings (doc/crossings.md)
+   * - 21
+     - The datasheet gave a full-scale pd drop of 0.95 V where the model bench measured 0.90 V.
+     - minor
+     - doc/datasheet.py writes the sentence from the model bench's pd_drop_v at each corner of the
+       run.
+     - tests/test_plots.py (full-scale drop tests); make datasheet
+   * - 23
+     - The loop and settle benches ran at code 32 only, where both folding branches carry the same
+       current.
+     - moderate
+     - Both run at codes 0, 32 and 63 and print each code's figure; pm_deg and t_settle_ns are the
+       worst of the three. The loop gain falls from 80 to 56 dB at the ends, and the phase margin
+       and settling barely move.
+     - buffer_stability, settling; tests/test_settle.py (worst code in both orders)
+   * - 25
+     - Four decks included the kit's standard-cell netlist by a path of this machine.
+     - minor
+     - The decks take sg13g2_buf_1 from signoff, which extracts it from the kit's layout, and the
+       layout pictures need PDK_ROOT.
+     - every bench through a kit buffer
+   * - 27
+     - The settle, noise, trim and loop decks reached their operating point through ngspice's
+       transient fallback, and the bias has a zero-current state.
+     - moderate
+     - Nodesets at the bias's design values (benches/bias_nodeset.inc), and each deck prints the
+       bias's supply current at its operating point. The model bench fails a run that logs a
+       transient operating point.
+     - bias_runs_loop, bias_runs_settle, bias_runs_trim, bias_runs_noise;
+       tests/test_meas_model_bench.py
+   * - E1
+     - The drawn buffer cut the trim reach at ss from 42.9 to 40.1 mV against 40 mV. Its pair's
+       common centroid splits each device into two narrower fingers, which raise gm by 6.5%, and its
+       tail and folding sources had fingers of another width than the bias units they copy.
+     - serious
+     - Pair at two fingers and L 0.55 um in the schematic and the drawing; tail and folding
+       sources in the units' finger width.
+     - trim_range, trim_reach_drawn
+   * - E2
+     - cmp_os strobed every 100 ns, while petal_cal strobes on every other cycle. With a second
+       comparator on a 1 kohm VREF line the swap then seemed to leave 0.76 mV.
+     - moderate
+     - The bench's clock follows petal_cal's cmpclk, 100 ns high and 100 ns low.
+     - cmp_swap_residual_shared
+   * - E3
+     - With a 1 kohm filter the swap left 0.34 mV at ss with fast passives, because the filter
+       recovers from the kick faster than the buffer on out.
+     - moderate
+     - 1.4 kohm in the filter, 7 ns with 5 pF, near the buffer's 10 ns.
+     - make crossings (cmp_swap_residual_crossings), cmp_swap_residual_1k
+   * - E4
+     - Magic's netlists, with every finger and resistor segment a device, doubled the channel
+       bench's time and would have taken CI over its budget.
+     - serious
+     - Benches simulate Magic's netlist with parallel fingers and series segments merged and every
+       capacitor kept (layout/merge_extracted.py), which signoff's LVS checks against the schematic.
+     - tests/test_merge_extracted.py; CPU time printed by .ci/run

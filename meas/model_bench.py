@@ -23,8 +23,11 @@ LOCK = ROOT / "build" / ".model_bench.lock"
 
 INCLUDE = re.compile(r"""(?im)^\s*\.include\s+["']?([^"'\s]+)["']?\s*$""")
 ERRORS = re.compile(r"(?im)^.*(?:\berror\b|\bfatal\b|aborted|timestep too small|unable to open|could not find|"
-                    r"unknown subckt|unknown model|mismatched xspice/co-simulator|no such vector|cannot open|"
-                    r"transient op started).*$")
+                    r"unknown subckt|unknown model|mismatched xspice/co-simulator|no such vector|cannot open).*$")
+# A deck that starts a .dc, .ac, .noise or .op analysis must find its operating point at DC. ngspice's
+# transient fallback leaves slow nodes wherever its 10 us run ended.
+FALLBACK = re.compile(r"(?im)^.*transient op started.*$")
+SMALL_SIGNAL = re.compile(r"(?im)^\s*\.?(?:dc|ac|noise|op)\b")
 
 # column timing of benches/read_cycle.inc
 CLAMP_TO_SAMPLE = 600e-9
@@ -98,12 +101,14 @@ class Runner:
         if done.returncode:
             raise BenchError(f"{name}: ngspice exited with {done.returncode}; see {log}")
         faults = [line.strip() for line in ERRORS.findall(done.stdout + done.stderr) if not benign(line)]
+        if SMALL_SIGNAL.search(text):
+            faults += [line.strip() for line in FALLBACK.findall(done.stdout + done.stderr)]
         if faults:
             raise BenchError(f"{name}: {faults[0]} (see {log})")
         return done.stdout
 
-    def block(self, name, overrides=None):
-        return self.run(name, assemble(DECKS / f"{name}.spice", self.header, self.netlist, overrides))
+    def block(self, name, overrides=None, run=None):
+        return self.run(run or name, assemble(DECKS / f"{name}.spice", self.header, self.netlist, overrides))
 
 
 def benign(line):
@@ -162,9 +167,9 @@ def characterise(runner, light):
     found["cds_gain"], found["cds_clamp_step"], found["cds_sample_step"] = (steps["gain"], steps["clamp_step"],
                                                                            steps["sample_step"])
 
-    runner.block("cds_noise")
-    found["cds_noise_clamp"] = np.sqrt(integrated(*spectrum(load(folder / "cds_noise_clamp.txt"))))
-    found["cds_noise_hold"] = np.sqrt(integrated(*spectrum(load(folder / "cds_noise_hold.txt"))))
+    for phase, name in ((1, "cds_noise_clamp"), (2, "cds_noise_hold")):
+        runner.block("cds_noise", {"phase": phase}, name)
+        found[name] = np.sqrt(integrated(*spectrum(load(folder / "cds_noise.txt"))))
 
     runner.block("buffer")
     vdd = float(os.environ["SIGNOFF_VDD"])

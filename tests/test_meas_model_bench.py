@@ -57,10 +57,17 @@ def test_errors_in_a_log_are_found_and_gmin_notes_are_not():
     assert faults == ["Error: no such vector v(x)"]
 
 
-def test_transient_operating_point_is_a_fault():
+def test_transient_operating_point_is_found_in_a_log():
     log = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
-    faults = [line for line in bench.ERRORS.findall(log) if not bench.benign(line)]
-    assert faults == ["Note: Transient op started"]
+    assert bench.FALLBACK.findall(log) == ["Note: Transient op started"]
+    assert not bench.FALLBACK.findall("Note: Dynamic gmin stepping completed\n")
+
+
+@pytest.mark.parametrize("deck, small", [("noise v(out) vin dec 20 1k 10g\n", True), (".ac dec 10 1 1g\n", True),
+                                         ("dc vstep 0.7 3.2 10m\n", True), (".tran 1n 1u\n", False),
+                                         ("tran 1n 1u\nwrdata a.txt v(out)\n", False)])
+def test_small_signal_decks_are_told_apart(deck, small):
+    assert bool(bench.SMALL_SIGNAL.search(deck)) == small
 
 
 # PARAMETER FILE

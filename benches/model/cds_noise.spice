@@ -20,32 +20,38 @@ xbias vref vbn vbnc vbp vbpc vbdac vrst vdda 0 petal_bias
 vin in_src 0 2.3 ac 1
 vswon swon 0 {vdd}
 
+* ONE PHASE A RUN
+* The two phases, each with its own buffer on one bias, found no operating point together at ss
+* but each does alone, so phase selects one.
+.param phase=1
+.if (phase < 2)
+
 * CLAMP AND SAMPLE CLOSED
 * x is taken, not hold: the sample switch's noise only moves charge between x and hold, and the
 * charge that the clamp leaves on both is what x shows. The input is driven straight from its source
 * here, because through a resistor x would also show that resistor's share of the clamp's noise
 * above 100 MHz, which leaves no charge on Cc.
-xcds1 in_src x1 hold1 vref swon 0 swon 0 vdda 0 petal_cds
-xbuf1 hold1 out1 trim_a trim_b vbn vbnc vbp vbpc vdda 0 petal_buf
-xload1 out1 0 cap_cmim w=58u l=58u
+xcds in_src probe hold vref swon 0 swon 0 vdda 0 petal_cds
+xbuf hold out trim_a trim_b vbn vbnc vbp vbpc vdda 0 petal_buf
+xload out 0 cap_cmim w=58u l=58u
+
+.else
 
 * CLAMP OPEN, SAMPLE CLOSED
 * x gets its DC level through 1 Gohm that makes no noise.
-rin2 in_src in2 1k noisy=0
-xcds2 in2 x2 hold2 vref 0 swon swon 0 vdda 0 petal_cds
-rxdc x2 vref 1g noisy=0
-xdac2 b0 b0_b b1 b1_b b2 b2_b b3 b3_b b4 b4_b b5 b5_b trim_a2 trim_b2 vbdac vbnc vdda 0 petal_tdac
-xbuf2 hold2 out2 trim_a2 trim_b2 vbn vbnc vbp vbpc vdda 0 petal_buf
-xload2 out2 0 cap_cmim w=58u l=58u
+rin in_src in 1k noisy=0
+xcds in x probe vref 0 swon swon 0 vdda 0 petal_cds
+rxdc x vref 1g noisy=0
+xbuf probe out trim_a trim_b vbn vbnc vbp vbpc vdda 0 petal_buf
+xload out 0 cap_cmim w=58u l=58u
+
+.endif
 
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(x1) vin dec 20 1k 100g
+noise v(probe) vin dec 20 1k 100g
 setplot noise1
-wrdata cds_noise_clamp.txt onoise_spectrum
-noise v(hold2) vin dec 20 1k 100g
-setplot noise3
-wrdata cds_noise_hold.txt onoise_spectrum
+wrdata cds_noise.txt onoise_spectrum
 .endc
 .end

@@ -10,22 +10,23 @@ second run, and the rounded mean of the two codes cancels the comparator's own o
 
 The channel is hand-written SPICE on sg13_hv devices, rsil and cap_cmim (`ip/`). The calibration
 logic is synthesisable SystemVerilog (`rtl/petal_cal.sv`) and closes the loop in ngspice through
-d_cosim on Icarus. The core (petal_cds, petal_tdac, petal_cmp) is drawn in Magic by one script
-(`layout/petal_core.tcl`) and simulated extracted. A real-number SystemVerilog model of the channel
+d_cosim on Icarus. Every analog block is drawn in Magic, one script a block (`layout/`), and every
+bench simulates the blocks from their extracted layouts. A real-number SystemVerilog model of the channel
 (`model/petal_channel.sv`), with `petal_cal` in its loop, takes its parameters from block runs at
 each corner and carries the records too long for CI. The datasheet is `doc/datasheet.md`.
 
 ```
- photodiode (bench model)          VREF 1.5 V, shared, through 1 kohm, 5 pF on chip
+ photodiode (bench model)          VREF 1.5 V, shared, 0 to 1 kohm of source, 5 pF on the pin
    |                                          |               |
  petal_pixel --col-- petal_lsf --lsf-- petal_cds --hold-- petal_buf --+-- OUT (5 pF)
    3T, PMOS reset |   PMOS follower    Cc 4 pF, Ch 1 pF  folded cascode |
-   to vrst   petal_sink               two TGs, drawn    | trim_a/b    |
+   to vrst   petal_sink               two TGs           | trim_a/b    |
              cascoded sink                          petal_tdac        |
-                                                    6-bit DAC, drawn  |
+                                                    6-bit DAC         |
  petal_bias     constant-gm beta multiplier on rsil, start-up, vrst,    |
                 DAC unit current from VREF across rsil                 |
- petal_cmp      input swap, StrongARM, SR latch, shift to vddl, drawn: OUT against VREF
+ petal_cmp      input swap, StrongARM, SR latch, shift to vddl: OUT against VREF through
+                1.4 kohm of rsil into its own 5 pF
  petal_lsup x10 vddl to vdda for clamp, sample, swap, comparator clock and the six trim bits
  petal_cal      SystemVerilog at vddl: synchroniser, dark sample, run A, run B, mean
 ```
@@ -117,13 +118,15 @@ make run     # calibrate and read at tt: residual, calibration time, trim code a
 make test    # what CI runs: logic and measurement tests, then signoff run on each configuration
 ```
 
-Both commands install the Python packages of `requirements.txt` and draw the core first
-(`make layout`, GDS under `build/layout/`). Outside CI:
+Both commands install the Python packages of `requirements.txt` and draw every block first
+(`make layout`: GDS under `build/layout/`, the netlists that the benches simulate under
+`build/extracted/`). Outside CI:
 
 | target | what it runs | where the result goes |
 |---|---|---|
 | `make crossings` | each block's shortest bench at the four crossings that no locked corner pairs | `doc/crossings.md` (generated) |
-| `make ripple-phases` | calibration and reads under 100 mV p-p ripple on vdda at eight phases and three corners | printed; the last run, with one of its 48 runs stopped by the simulator, is in `doc/design-notes.md` |
+| `make ripple-phases` | calibration and reads under 100 mV p-p ripple on vdda at eight phases and three corners | printed; the last run is in `doc/design-notes.md` |
+| `make reference-range` | the channel without mismatch and with the eight seeds, VREF through 10 ohm and 1 kohm, at every corner | `doc/reference_range.md` (generated) |
 | `make forced-offset` | the channel with about 30 mV of buffer offset planted in a copy of the tree | printed |
 | `make model-records` | model bench at every corner, mismatch-free and with 20 seeds, then 1,000 mismatch draws a corner and the linearity in 1 mV steps on the model | `doc/model_records.md` (generated) |
 | `make model-params` | model bench at tt; its parameters feed the logic's bench | `model/params/tt.txt` (generated) |
@@ -137,8 +140,13 @@ Both commands install the Python packages of `requirements.txt` and draw the cor
 | vdda | 3.0 to 3.6 V |
 | vddl | 1.08 to 1.32 V |
 | temperature | -40 to 105 C |
-| VREF | 1.5 V, through 1 kohm or less |
+| VREF | 1.5 V, from a source of 0 to 1 kohm |
+| load on OUT | 5 pF, present during calibration |
 | clock | 10 MHz, at vddl |
+
+The comparator balances OUT's 5 pF against the 5 pF behind its reference filter, so the
+calibration holds only with the specification's 5 pF on OUT while it runs. A next stage (the later
+column ADC) must present that load until `cal_done`.
 
 Three conditions must hold at the release of `rst_n`:
 
@@ -168,20 +176,33 @@ The next stage reads OUT during the hold, up to the next rise of rd_sample.
 
 ## Layout
 
-`make layout` runs `layout/petal_core.tcl` once in Magic, which places the kit's device generators
-and wires them by hand, and writes one GDS a block. Each drawn block has its own configuration of
-kind analog (`signoff/BLOCK.toml`) with KLayout DRC, Magic and netgen LVS, a capacitance-only
-extraction and one row on the block alone. In `signoff/petal.toml` the drawn blocks carry their
-layouts, so every bench through them simulates the extracted netlists.
+`make layout` runs one Magic script a block (`layout/BLOCK.tcl`, with the procedures they share in
+`layout/procs.tcl`), which places the kit's device generators and wires them by hand, and writes one
+GDS a block. Each block has its own configuration of kind analog (`signoff/BLOCK.toml`) with
+KLayout DRC, Magic and netgen LVS, a capacitance-only extraction and one row on the block alone.
+
+Magic extracts every finger and every resistor segment as a device of its own, which would double
+the channel bench's time. `layout/merge_extracted.py` therefore merges Magic's netlist at build time:
+parallel fingers of one size become one device with `ng` and summed junctions, series rsil segments
+become resistors of at most 20 segments, and every capacitor is kept. signoff checks this netlist
+against the schematic as well as the drawing, and every bench in `signoff/petal.toml` simulates it.
+signoff labels a row of that configuration "configured" when every cell of its bench comes from such
+a netlist, and "schematic" while any comes from its schematic. Every row of the run above reads
+configured, including the kit's buffers, which come from the kit's own layout.
 
 | block | size | content |
 |---|---|---|
+| petal_pixel | 8.9 x 5.3 um | reset, follower and select as one pixel |
+| petal_sink | 12.6 x 5.8 um | source and cascode side by side |
+| petal_lsf | 70.9 x 10.3 um | source and cascode in the bias units' 6 um fingers, the follower in its own well |
 | petal_cds | 155.5 x 179.5 um | 5 x 5 array of cap_cmim units, Ch in the centre, the four Cc units on the diagonals, 20 dummies; switches in a row under the array |
+| petal_buf | 54.3 x 104.4 um | input pair ABBA with dummies, tail and folding sources in the bias units' finger widths, folding sources and mirror halves in common centroid, trim_a and trim_b wired alike |
 | petal_tdac | 92.4 x 29.9 um | 63 unit sinks in 4 rows of 16 with a dummy at each row end, each bit's centroid at the centre; one cascode and steering pair a bit below |
 | petal_cmp | 65.3 x 29.0 um | ABBA input pair, latch and swap mirrored about the centre, inputs between vss lines, vddl well apart |
+| petal_lsup | 16.2 x 9.5 um | one cell, vddl well on one side and vdda well on the other |
+| petal_bias | 297.1 x 165.3 um | the 201 rsil segments in one row with the three ratio resistors' centroids together; OTA pair ABBA, 8 to 1 mirror and the DAC diode with vrst's sink interleaved |
 
-Pictures of the three blocks are `doc/layout_petal_cds.png`, `doc/layout_petal_tdac.png` and
-`doc/layout_petal_cmp.png`, made by `layout/png.py` from the GDS.
+A picture of each block is `doc/layout_BLOCK.png`, made by `layout/png.py` from its GDS.
 
 ## Folders
 
@@ -191,7 +212,7 @@ Pictures of the three blocks are `doc/layout_petal_cds.png`, `doc/layout_petal_t
 | `rtl/` | `petal_cal.sv` |
 | `model/` | the real-number model, its run top, the parameters at tt for the logic's bench, and the records script |
 | `flow/` | petal_cal through the stock OpenROAD flow: script, configuration, SDC and reports |
-| `layout/` | the Magic script of the drawn core, and the script that renders its pictures |
+| `layout/` | one Magic script a block, their shared procedures, the netlist merge and the script that renders the pictures |
 | `benches/` | ngspice decks, one a bench, and their shared stimulus |
 | `meas/` | Python measurement code that the decks' post scripts run |
 | `tests/` | pytest tests, logic benches, the d_cosim smoke deck, planted faults and cases |

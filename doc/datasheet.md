@@ -29,7 +29,7 @@ The IP is `petal_channel` together with `petal_cal`.
 | `pd` | analog | vdda | photodiode node of the pixel, where the photodiode connects, reset to vrst by the pixel's PMOS |
 | `row_rst_n` | input | vdda | pixel reset from the sensor's row driver, low resets |
 | `row_sel` | input | vdda | row select from the sensor's row driver, high puts the pixel on the column |
-| `vref` | analog input | vdda | shared reference at 1.5 V, with 5 pF of cap_cmim inside at the comparator |
+| `vref` | analog input | vdda | shared reference at 1.5 V, from a source of 0 to 1 kohm; 5 pF of cap_cmim on the pin, and the comparator's reference through 1.4 kohm of rsil into its own 5 pF |
 | `out` | analog output | vdda | held CDS level, VREF in the dark and rising with light; drives 5 pF |
 | `clk` | input | vddl | 10 MHz clock of petal_cal |
 | `rst_n` | input | vddl | reset of petal_cal, low resets; its rising edge starts the calibration |
@@ -64,8 +64,14 @@ into the analog side passes a `petal_lsup` up to vdda.
 | temperature | -40 | 27 | 105 | C |
 | clock `clk` | | 10 | | MHz |
 | VREF | | 1.5 | | V |
-| VREF source resistance | | | 1 | kohm |
-| load on OUT | | 5 | | pF |
+| VREF source resistance | 0 | | 1 | kohm |
+| load on OUT, during calibration | | 5 | | pF |
+
+The comparator balances OUT's 5 pF against the 5 pF behind its reference filter, so a calibration
+holds only with the specification's 5 pF on OUT. A next stage on OUT, such as a column ADC, must
+present that load from the release of `rst_n` until `cal_done`. The VREF source range rests on the
+channel bench at 10 ohm and 1 kohm with and without the eight seeds (`doc/reference_range.md`) and
+on the comparator bench with a second comparator on the same pin.
 
 The corners are tt (3.3 V, 1.2 V, 27 C), ss (3.0 V, 1.08 V, -40 C, passives wcs) and ff (3.6 V,
 1.32 V, 105 C, passives bcs). Each block's shortest bench also ran at the supply and temperature
@@ -272,11 +278,17 @@ OUT's shift from code 32 against the trim code at tt, from the model bench's DAC
 
 ## Layout
 
-The drawn core is placed by `layout/petal_core.tcl` in Magic. Sizes are the bounding boxes of the
-GDS from the same run.
+Every block is drawn in Magic by its own script in `layout/`. Sizes are the bounding boxes of the
+GDS that the same commit builds. The blocks are not yet placed together as one macro.
 
 | block | size | picture |
 |---|---|---|
+| petal_pixel | 8.9 x 5.3 um | `layout_petal_pixel.png` |
+| petal_sink | 12.6 x 5.8 um | `layout_petal_sink.png` |
+| petal_lsf | 70.9 x 10.3 um | `layout_petal_lsf.png` |
 | petal_cds | 155.5 x 179.5 um | `layout_petal_cds.png` |
+| petal_buf | 54.3 x 104.4 um | `layout_petal_buf.png` |
 | petal_tdac | 92.4 x 29.9 um | `layout_petal_tdac.png` |
 | petal_cmp | 65.3 x 29.0 um | `layout_petal_cmp.png` |
+| petal_lsup | 16.2 x 9.5 um | `layout_petal_lsup.png` |
+| petal_bias | 297.1 x 165.3 um | `layout_petal_bias.png` |

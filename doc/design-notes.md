@@ -126,10 +126,37 @@ schematic runs of `signoff sim` unless an entry says otherwise.
   own configuration, where LVS catches it, and the circuit fault of petal.toml is a slip in the
   bias (the vbdac diode with twelve units for six), which halves the trim reach to 21 mV.
 
+## Comparator reference filter
+
+The swap cancels the comparator's kick only while both inputs see the same impedance at the strobe.
+With 5 pF on the vref pin alone, that held with 1 kohm of source but not with a stiff one: the
+channel read 3.17 mV at ff over the eight seeds with 10 ohm. The reference input now comes through
+rsil into 5 pF of its own, and the pin keeps its 5 pF for the clamp and the DAC reference.
+
+- **cmp_os overstated the reference line's memory.** The bench strobed every 100 ns, 50 ns high,
+  while petal_cal strobes on every other cycle, 100 ns high and 100 ns low. With VREF through
+  1 kohm and a second comparator on the pin, the swap then left 0.76 mV at tt, and a larger pin
+  capacitor or a longer filter made it worse, since the line had only 50 ns to settle after each
+  reset. The bench now strobes as petal_cal does (200 ns period), and the same case leaves 0.13 to
+  0.16 mV. The search takes as many decisions as before and costs about the same time.
+- **1 kohm in the filter left 0.34 mV at ss with fast passives.** The filter then settles in 4 ns
+  against about 10 ns for the buffer on out, so the two inputs recover from the kick at different
+  rates. With 2 kohm, 10 ohm of source left under 0.08 mV everywhere, but a second comparator behind
+  1 kohm then left 0.38 mV at ff with slow passives. 1.4 kohm (`rsil w=1u l=200u`, 7 ns with 5 pF)
+  keeps every case of the three corners and the four crossings within 0.27 mV (cmp_os, nominal,
+  drawn comparator, `signoff sim` runs of the filter length).
+- **The timestep stop at 16.4 us.** The channel bench's run with the full-scale read stopped with
+  'timestep too small' on the kit buffers' extracted netlist, at the select edge of a row after the
+  last read, 0.4 us before the run ends; the ripple-phases run of the same kind stopped there too.
+  A 1 ohm source resistance on vddl only moved the trouble to another source. The deck now selects
+  the row only as many times as it reads (`selects`), so no row edge falls in the run's last
+  moments. That combination at ss, rerun alone, now reads 0.17 mV after the full-scale read.
+
 ## Drawn core
 
-The core (petal_cds, petal_tdac, petal_cmp) is drawn by `layout/petal_core.tcl` from the kit's Magic
-device generators. Figures below are from `signoff run` on each block's own configuration
+The core (petal_cds, petal_tdac, petal_cmp) was drawn first, one Magic script a block
+(`layout/petal_cds.tcl`, `petal_tdac.tcl`, `petal_cmp.tcl`, with the procedures they share in
+`layout/procs.tcl`), from the kit's Magic device generators. Figures below are from `signoff run` on each block's own configuration
 (extracted, capacitance only).
 
 - **Magic placed the first device in the wrong cell.** In `-dnull` mode there is no box until one
@@ -172,6 +199,68 @@ device generators. Figures below are from `signoff run` on each block's own conf
 - **clk_b is unused inside petal_cmp.** The StrongARM needs only clk. The port stays, as the top
   wires it, and netgen accepts it as an unconnected pin.
 
+## Operating points at DC
+
+In settle, noise, trim and loop, ngspice's gmin and source stepping used to fail, and its transient
+fallback found the operating point. The bias cell has a zero-current state, and the fallback
+leaves slow nodes wherever its 10 us run ended, so a figure could rest on the wrong state.
+
+- **Nodesets at the bias's design values.** `benches/bias_nodeset.inc` starts vbn, vbnc, vbdac,
+  vbp, vbpc and vrst near their values, and every deck with the bias includes it. Each of the four
+  decks prints the bias's supply current at its operating point (109 to 116 uA running, about 2 uA
+  in the zero-current state), and a row holds it at 50 uA or more.
+- **The model's kT/C deck still fell back at ss.** Its two phases, each with its own buffer and
+  DAC on one bias, found no operating point together with any nodeset, option or iteration limit
+  tried, and the fallback left the open-clamp phase's x at 1.73 V where 1.5 V is meant. Each phase
+  alone converges, so the deck now runs one phase a run. The model bench fails any .dc, .ac, .noise
+  or .op deck whose log shows the transient fallback; the pixel reset deck, a transient from a
+  floating pd, still starts that way at ff.
+
+## Drawn channel
+
+Every block is now drawn, one Magic script a block, and each has its own configuration with DRC,
+LVS and one row on the block alone. Figures below are from `signoff run` on those configurations
+unless a line names another run.
+
+- **Magic's netlists doubled the channel bench.** Magic extracts every finger and every rsil
+  segment as a device of its own: 438 in the bias, 142 in the buffer, 90 in the DAC. With the bias's
+  netlist alone the channel bench at tt took 149 s against 72 s on the schematic. The benches now
+  simulate a netlist of our own, made at build time by `layout/merge_extracted.py` from Magic's:
+  parallel fingers of one width and length become one device with `ng` and summed junctions, rsil
+  segments in series become `b` resistors of at most 20 segments, and every capacitor is kept (the
+  bias keeps 5095 of 5106 fF, the other blocks all of theirs). The bias has 46 devices, the buffer 12,
+  the DAC 25, the comparator 36. signoff's LVS checks both the drawing and this netlist against
+  the schematic.
+- **A bias resistor merged in one piece cost 8 deg of phase margin.** With each chain as a single
+  resistor, the reference OTA's margin at ff fell from 75.7 to 68.2 deg, since 140 segments'
+  capacitance then sat at the two ends. In pieces of 20 segments it is 75.4 deg, against 76.3 deg
+  on the schematic.
+- **The bias with its extracted chains converges at ss.** A copy of the schematic with 201 separate
+  `rsil w=1u l=100u` segments found its operating point at ss, tt and ff through gmin stepping:
+  115.8 uA at ss against 115.7 uA with the `b` resistors.
+- **vrst moved 20 mV with wider fingers in its sink.** xmr's 120 one-micron fingers mirror the
+  vbdac diode's; drawn as 4 um fingers, narrow-width effects changed the ratio. xmr and xmd share
+  three rows of 1 um fingers.
+- **The drawn buffer lost 7% of trim reach.** At ss the reach fell from 42.9 to 40.1 mV against the
+  40 mV limit. Two causes were found. The tail and folding sources were drawn with 16 and 30 um
+  fingers, against the 4 and 6 um fingers of the bias units they copy, so they are redrawn with
+  the units' finger width. The larger part came from the input pair: its common centroid splits
+  each device into two 3.75 um fingers, which raise gm by 6.5% against one 7.5 um finger, and the
+  reach is the DAC current over gm. The schematic now has the drawn pair (`ng=2`) at L 0.55 um, which
+  gives 43.1 mV at ss and trim steps of 1.37 to 1.47 mV over the corners (schematic buffer, trim
+  bench).
+- **LVS split the buffer's mirror.** Each half of xm8 and xm10 joined only the cascode half above
+  it, so netgen saw four drain nodes. A Metal2 strap joins the two halves of each.
+- **trim_a and trim_b coupled 10.2 fF.** Their buses ran 0.3 um apart; at 0.7 um they couple 5.1 fF
+  and carry 33.7 fF each.
+- **DRC in the small blocks.** M1.b at the pixel follower's gate stub, M2.b where a 0.28 um wire
+  met a 0.29 um via pad, pSD.j1 where the up-shifter's substrate tie sat 0.4 um under thick-oxide
+  gates, and M2.d at its gate stacks. Each was redrawn.
+- **The drawn up-shifter is 19% slower.** 1.96, 2.61 and 1.76 ns at tt, ss and ff against 1.65,
+  2.20 and 1.48 ns on the schematic, within 5 ns.
+- **Kit buffers.** The sg13g2_buf_1 that carry petal_cal's outputs are simulated from the kit's own
+  layout, extracted, and decks no longer include the kit's netlist by a path of this machine.
+
 ## Calibration and benches
 
 - **The calibration logic never left reset in the channel bench.** The deck's reset release shared
@@ -191,9 +280,10 @@ device generators. Figures below are from `signoff run` on each block's own conf
 - **The first ripple run wrote no phase files.** ngspice read `$phase.txt` as a variable named
   `phase.txt`. The decks write `{$phase}`.
 - **Forced offset.** With the trim_b folding source made 15% wider in a copy of the tree
-  (`make forced-offset`, tests/cases/forced_offset.patch), the calibration ends at code 8 and the
-  dark read sits 0.78 mV from VREF at tt (schematic), so the hold node's coupling to the trim
-  does not show at a code far from 32.
+  (`make forced-offset`, tests/cases/forced_offset.patch), the calibration ends at code 9 and the
+  dark read sits 0.32 mV from VREF at tt, so the hold node's coupling to the trim does not show
+  at a code far from 32. The copy simulates the patched buffer from its schematic and every other
+  block from its drawing, since the drawn buffer has no such offset.
 
 ## Calibration under supply ripple
 
@@ -290,10 +380,5 @@ at 62.5 ns). No row of CI runs that combination.
   comparator's noise estimate ranges from 270 uV to 59 mV, because its balanced point is set for the
   mismatch-free offset. The mismatch draws therefore use each corner's mismatch-free estimate (272,
   462 and 304 uV), and only CI's mismatch-free runs give the model its comparator noise.
-- **Operating points by transient fallback.** In settle, noise, trim and loop, ngspice's gmin and
-  source stepping fail and its transient fallback finds the operating point, which signoff notes.
-  The bias cell has a zero-current state. The figures of those benches show the running state at
-  every corner (trim steps of 1.38 to 1.40 mV, settling in 71 to 86 ns), but a start-up ramp in
-  those decks would make it certain.
 - **DAC current over budget.** The trim DAC draws about 20 uA against 15 uA, for the step at ss and
   105 C, and the vrst divider 38 uA. The channel's power is 1.19 mW at tt, against 2.4 mW.
