@@ -22,6 +22,7 @@ DPI = 100
 MAX_BYTES = 80_000
 TRIM_REACH_MV = 40
 SETTLE_BAND_MV = settle.TOLERANCE * 1e3
+SETTLE_CODE = 32
 
 
 class PlotError(Exception):
@@ -212,10 +213,10 @@ def calibration_trace(run, netlists, label):
 def settling(run, netlists, label):
     corner = "tt"
     folder = run / "spec" / "settle" / corner
-    columns = load(folder / "settle.txt")
+    columns = load(folder / f"settle_{SETTLE_CODE}.txt")
     time, stimulus, out = columns["time"], column(columns, "step"), column(columns, "out")
     results = settle.settle_times(time, stimulus, out)
-    agree(folder, "t_settle_ns", max(seconds for _, seconds in results) * 1e9)
+    agree(folder, f"t_settle_code{SETTLE_CODE}_ns", max(seconds for _, seconds in results) * 1e9)
 
     edges, size = settle.steps(time, stimulus)
     shown = {}
@@ -244,7 +245,7 @@ def settling(run, netlists, label):
         axis.set_ylim(-5, 5)
     axes[0].set_ylabel(f"out - final value (mV), band {SETTLE_BAND_MV:g} mV", fontsize=8)
 
-    finish(figure, f"Output settling, {size:.2f} V steps into 5 pF", caption(folder, corner, netlists, "settling",
+    finish(figure, f"Output settling at code {SETTLE_CODE}, {size:.2f} V steps into 5 pF", caption(folder, corner, netlists, "settling",
                                                                              label))
     return figure
 

@@ -117,9 +117,9 @@ def write_settle(folder, writer):
         age = np.clip(time - start, 0, None)
         output += np.where(time > start, sign * 0.5 * (1 - np.exp(-age / tau)), 0.0)
     folder.mkdir(parents=True)
-    writer(folder / "settle.txt", {"time": time, "v(step)": stimulus, "v(out)": output})
+    writer(folder / "settle_32.txt", {"time": time, "v(step)": stimulus, "v(out)": output})
     worst = max(seconds for _, seconds in settle.settle_times(time, stimulus, output))
-    (folder / "post.log").write_text(f"t_settle_ns = {worst * 1e9:.6g}\n")
+    (folder / "post.log").write_text(f"t_settle_ns = {worst * 1e9:.6g}\nt_settle_code32_ns = {worst * 1e9:.6g}\n")
 
 
 def write_noise(folder, writer):

@@ -31,6 +31,10 @@ xcbuf inp 0 cap_cmim w=57.7u l=57.7u
 xdut inp inn swap swap_b clk clk_b out vdda vddl 0 petal_cmp
 xw_out out 0 cparasitic c=10f
 
+* The balanced point is one of three DC solutions with the strobe high, and the operating point
+* at ff once landed in a latched one, with 54 mV of noise at the input. Both sides start balanced.
+.nodeset v(xdut.latp)={0.6 * vdd} v(xdut.latn)={0.6 * vdd} v(xdut.dp)={0.25 * vdd} v(xdut.dn)={0.25 * vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -143,11 +143,10 @@ period of the hold. Between reads `rd_clamp` is high and `rd_sample` low.
 The table below is written by `doc/datasheet.py` from the run's `spec/values.csv` and the rows of
 `signoff/petal.toml`. A few points read differently from the row's words:
 
-- signoff's netlist column says schematic for every row of this run, although the drawn blocks
-  were simulated from their extracted layout. The column beside it names them, as the cells file
-  of each bench run lists them. The specification sets the CDS range, ripple and settling rows on
-  extracted transistors. The cds_lin and ripple benches had the whole drawn core extracted, and
-  the settle bench only the DAC, with the buffer, bias and pixel chain from their schematics.
+- signoff's netlist column says configured for every analog row: each block of every bench was
+  simulated from its extracted layout (capacitance only), merged by `layout/merge_extracted.py`,
+  and the kit's buffers from the kit's layout. The specification sets the CDS range, ripple and
+  settling rows on extracted transistors, and every block of their benches was extracted.
 - The CDS range of 0.759 V is the largest light level that the cds_lin bench applies. Every level
   stays within 0.23% of the first level's gain, so the 2% edge lies beyond the bench's reach.
 - Read noise is an estimate from .noise, because ngspice has no periodic noise analysis.

@@ -215,6 +215,10 @@ leaves slow nodes wherever its 10 us run ended, so a figure could rest on the wr
   alone converges, so the deck now runs one phase a run. The model bench fails any .dc, .ac, .noise
   or .op deck whose log shows the transient fallback; the pixel reset deck, a transient from a
   floating pd, still starts that way at ff.
+- **The comparator's noise deck latched at ff.** With the strobe high the comparator has a balanced
+  DC solution and two latched ones. In the first clean CI run with every block drawn, the operating
+  point at ff was latched, and the model's comparator noise read 54 mV for 0.3 mV. The deck now
+  starts the latch and the pair's drains balanced with nodesets, and reads 306 uV at ff.
 
 ## Drawn channel
 
