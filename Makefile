@@ -167,6 +167,6 @@ RIPPLE_DELAYS := 0,12.5n,25n,37.5n,50n,62.5n,75n,87.5n
 
 ripple-phases: deps rtl layout
 	$(SIGNOFF) sim signoff/petal.toml channel --corner tt,ss,ff --samples 0 --at ripple=0.1 \
-	  --at ripple_delay=$(RIPPLE_DELAYS) --at r_vref=10 -j $$(nproc) --out $(BUILD)/ripple_phases \
+	  --at ripple_delay=$(RIPPLE_DELAYS) --at r_vref=1000 -j $$(nproc) --out $(BUILD)/ripple_phases \
 	  > $(BUILD)/ripple_phases.log 2>&1 || { tail -20 $(BUILD)/ripple_phases.log; exit 1; }
 	grep -E '^channel ' $(BUILD)/ripple_phases.log

@@ -18,8 +18,8 @@ xload4 out 0 cap_cmim w=25.82u l=25.82u
 xload5 out 0 cap_cmim w=25.82u l=25.82u
 
 * VREF, SHARED
-* Its source may be anything from 0 to 1 kohm. The default is the end at which the comparator's
-* swap leaves the most.
-.param r_vref=10
+* Its source may be anything from 0 to 1 kohm. The default is the end at which the channel read
+* the most over the eight seeds (make reference-range).
+.param r_vref=1000
 vrefsrc vref_drv 0 1.5
 rref vref_drv vref {r_vref}

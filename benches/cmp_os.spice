@@ -24,7 +24,7 @@ xlswap swap_l swap swap_b vdda vddl 0 petal_lsup
 * REFERENCE SIDE
 * VREF through r_vref onto the pin's 5 pF, then through the channel's filter, 1.4 kohm of rsil
 * into 5 pF at the comparator. The default source is the channel bench's.
-.param r_vref=10
+.param r_vref=1000
 vref vref_src 0 {vcm}
 rref vref_src vref {r_vref}
 xcpin vref 0 cap_cmim w=57.7u l=57.7u
