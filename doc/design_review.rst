@@ -230,10 +230,10 @@ README's results unless a line says otherwise.
        source the channel's residual over the eight seeds reached 3.17 mV at ff.
      - serious
      - The reference input comes through 1.4 kohm of rsil into its own 5 pF inside petal_channel,
-       and the pin keeps 5 pF. VREF's source is a bench parameter, 10 ohm by default, where the swap
-       leaves the most.
-     - residual_offset and function_corners at 10 ohm, residual_vref_1k, cmp_swap_residual (seeds,
-       10 ohm), cmp_swap_residual_1k, cmp_swap_residual_shared, make reference-range
+       and the pin keeps 5 pF. VREF's source is a bench parameter, 1 kohm by default, where the
+       channel read the most over the eight seeds. The two ends now differ by less than 0.2 mV.
+     - residual_offset and function_corners at 1 kohm, residual_vref_10, cmp_swap_residual (seeds,
+       1 kohm), cmp_swap_residual_10, cmp_swap_residual_shared, make reference-range
    * - 19
      - Six of the nine blocks and the kit's buffers were schematic in every bench, so signoff
        labelled every row of petal.toml schematic, and the buffer behind the settling row was not
@@ -297,7 +297,7 @@ README's results unless a line says otherwise.
        recovers from the kick faster than the buffer on out.
      - moderate
      - 1.4 kohm in the filter, 7 ns with 5 pF, near the buffer's 10 ns.
-     - make crossings (cmp_swap_residual_crossings), cmp_swap_residual_1k
+     - make crossings (cmp_swap_residual_crossings), cmp_swap_residual_10
    * - E4
      - Magic's netlists, with every finger and resistor segment a device, doubled the channel
        bench's time and would have taken CI over its budget.

@@ -33,75 +33,94 @@ each corner and carries the records too long for CI. The datasheet is `doc/datas
 
 ## Results
 
-Figures below come from the CI run of `make test` on a clean clone of commit 92c02ce, with an empty
-HOME (`signoff run` on each configuration). It took 114.9 CPU-minutes and 30.6 minutes on 8 cores
-with four runs at a time, against CI's budget of 150 CPU-minutes, and ended SIGNOFF PASS for all
-four configurations: `signoff/petal.toml` and the three drawn blocks. Two later clean-clone runs, of
-f135df1 (documents and a comment in the channel deck after 92c02ce) and of bfee05a (documents after
-that), gave the same `spec/values.csv` and verdicts in 108.0 and 103.2 CPU-minutes and 28.7 and 27.5
-minutes on 8 cores. Two earlier clean-clone runs, of 0837ee5 and 3fff3bd with the channel bench
-before its cut, took 145.4 and 163.3 CPU-minutes with the same figures, so a run's CPU time can vary
-by an eighth with how the runs meet on the cores. The drawn core (petal_cds, petal_tdac, petal_cmp)
-is simulated from its extracted netlist (capacitance only) in every bench through it. petal_pixel,
-petal_sink, petal_lsf, petal_buf, petal_bias, petal_lsup and the kit's buffers stay schematic, with
-the kit's junction estimates and our own wire loads, so signoff labels these rows schematic. A bench
-can be rerun alone with `signoff sim signoff/petal.toml BENCH --corner CORNER`.
+Figures below come from the CI run of `make test` on a clean clone of commit f63151d, with an empty
+HOME (`signoff run` on each configuration). It took 111.0 CPU-minutes and 30 minutes on 8 cores with
+four runs at a time, against CI's budget of 150 CPU-minutes, and ended SIGNOFF PASS for all ten
+configurations: `signoff/petal.toml` and one for each drawn block. Two clean-clone runs of the
+commits before it, with VREF's default source at 10 ohm, also ended SIGNOFF PASS on all ten: 897bd4b
+in 103.1 and 4bf8987 in 111.2 CPU-minutes. Every block of every bench was
+simulated from its extracted layout (capacitance only, merged as the Layout section says), and the
+kit's buffers from the kit's layout, so signoff labels every analog row "configured". The model
+rows come from the real-number model, and the logic rows from the RTL and the routed netlist. A
+bench can be rerun alone with `signoff sim signoff/petal.toml BENCH --corner CORNER`.
 
-| row | limit | tt | ss | ff | bench | extracted in the run (the rest schematic) |
-|---|---|---|---|---|---|---|
-| residual offset, no mismatch | 3 mV max | 0.05 | 0.89 | 0.46 | channel | core |
-| residual offset, worst of 8 seeds | 3 mV max | 1.09 | 0.57 | 0.95 | channel | core |
-| final code held after reset release | 4 us max | 2.95 | 2.75 | 2.95 | channel | core |
-| CDS linear range, gain error within 2% | 0.6 V min | | 0.76 (largest level applied) | | cds_lin | core |
-| ripple, 100 mV p-p 10 MHz, worst phase | 10 mV max | 1.71 | 1.71 | 1.75 | ripple | core |
-| settling of a 0.5 V step to 1 mV | 200 ns max | 79.9 | 81.4 | 72.5 | settle | DAC (buffer and bias schematic) |
-| read noise, estimate from .noise | 600 uV max (350 stretch) | 171 | 146 | 199 | noise | CDS and DAC |
-| power, both supplies, read cycle | 2.4 mW max | 1.19 (1.22 with petal_cal) | | | power, flow | core |
-| comparator offset, sigma of 20 seeds | 8 mV max | 1.70 | 1.70 | 1.72 | cmp_os | comparator |
-| trim reach | 40 mV min | 43.3 | 42.9 | 44.1 | trim | DAC (buffer and bias schematic) |
-| buffer phase margin with 5 pF | 60 deg min | 79.8 | 80.6 | 79.1 | loop | DAC (buffer and bias schematic) |
-| DAC reference phase margin | 60 deg min | 84.2 | 90.2 | 76.3 | loop | none: the bias's loop is schematic |
-| bias start-up, 1 us ramp (100 us ramp) | 5 us max | 0.86 (0) | 0.79 (0) | 0.94 (0) | startup | DAC (bias schematic) |
-| model against transistors, CDS gain | 1% max | 0.18 | 0.12 | 0.23 | model | core in both |
-| dynamic range on the model | 64 dB min (stretch) | 77.4 | 77.2 | 76.2 | model | model |
-| logic bench failures (Icarus and Verilator), unknown outputs after reset | 0, 0 | 0, 0 | | | logic | none: RTL around the model; the reset test RTL alone |
-| logic slack, slow and fast library, 5% derate | 0 ns min | 0.291, 0.123 | | | flow | routed logic |
-| routing, antenna and DRC violations of the logic | 0 | 0 | | | flow | routed logic |
-
-The CDS range is the swing at the largest light level that the cds_lin bench applies, where the
-gain is still within 0.23% of the first level's, so it is a lower bound. The model puts the 2%
-edge at 1.07 V at ss. The model bench compares the model's gain with that of the transistor
-channel bench, run in the same command on the same netlists, at the full-scale pd drop of 0.90 V
-(gains 0.666, 0.662 and 0.668). The flow uses the kit's slow (1.08 V, 125 C) and fast (1.32 V,
--40 C) libraries, because the kit has none at 1.08 V and -40 C; this is listed in
-`signoff/pending`.
-
-The project adds rows of its own for the supply crossings that no locked corner pairs, the part
-of the comparator's offset that the swap leaves, the repairs of the first cut and the routed
-logic's gate-level run. They come from the same run, with the drawn blocks extracted and the rest
-schematic (the up-shifter alone is schematic, and the start-up rows have the bias schematic):
+VREF comes through 1 kohm in these rows unless a row says otherwise, the end of its 0 to 1 kohm
+source range where the channel read the most over the eight seeds (`doc/reference_range.md`).
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| up-shifter delay, worst edge | 5 ns max | 1.65 | 2.20 | 1.48 | lsup |
-| up-shifter delay, vdda 3.6 V at ss, 3.0 V at ff | 5 ns max | | 2.10 | 1.67 | lsup |
-| comparator decision from the clock edge | 40 ns max | 9.56 | 8.35 | 10.6 | cmp_os |
-| comparator decision, vdda 3.0 V with vddl 1.32 V | 40 ns max | | 7.24 | | cmp_os |
-| offset left by the swap, every one of 20 seeds | 0.3 mV max | 0.11 | -0.08 | 0.18 | cmp_os |
-| residual after calibrating under 100 mV ripple on vdda, worst phase | 3 mV max | 0.85 | 0.58 | 1.32 | channel |
-| dark read right after a full-scale read | 3 mV max | 0.08 | 0.92 | 0.54 | channel |
-| 48 DAC units against VREF over the replica resistor | within 5% | 0.69 | 0.39 | 1.10 | startup |
-| vrst against vdda - VREF / 4 | within 20 mV | -1.05 | -0.64 | -1.72 | startup |
+| residual offset, no mismatch | 3 mV max | 0.00 | 0.93 | 0.51 | channel |
+| residual offset, worst of 8 seeds | 3 mV max | 0.82 | 0.92 | 0.91 | channel |
+| final code held after reset release | 4 us max | 2.95 | 2.75 | 2.95 | channel |
+| CDS linear range, gain error within 2% | 0.6 V min | | 0.74 (largest level applied) | | cds_lin |
+| ripple, 100 mV p-p 10 MHz, worst phase | 10 mV max | 1.84 | 1.87 | 1.84 | ripple |
+| settling of a 0.5 V step to 1 mV, worst of codes 0, 32 and 63 | 200 ns max | 82.0 | 83.0 | 74.4 | settle |
+| read noise, estimate from .noise | 600 uV max (350 stretch) | 171 | 146 | 199 | noise |
+| power, both supplies, read cycle | 2.4 mW max | 1.20 (1.22 with petal_cal) | | | power, flow |
+| comparator offset, sigma of 20 seeds | 8 mV max | 1.81 | 1.81 | 1.81 | cmp_os |
+| trim reach | 40 mV min | 44.7 | 43.1 | 46.3 | trim |
+| buffer phase margin with 5 pF, worst of codes 0, 32 and 63 | 60 deg min | 80.2 | 80.6 | 79.6 | loop |
+| DAC reference phase margin | 60 deg min | 82.6 | 88.2 | 75.4 | loop |
+| bias start-up, 1 us ramp (100 us ramp) | 5 us max | 0.99 (0) | 0.93 (0) | 1.06 (0) | startup |
+| model against transistors, CDS gain | 1% max | 0.18 | 0.11 | 0.24 | model |
+| dynamic range on the model | 64 dB min (stretch) | 77.3 | 77.1 | 76.2 | model |
+| logic bench failures (Icarus and Verilator), unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
+| logic slack, slow and fast library, 5% derate | 0 ns min | 0.291, 0.123 | | | flow |
+| routing, antenna and DRC violations of the logic | 0 | 0 | | | flow |
+
+The CDS range is the swing at the largest light level that the cds_lin bench applies, where the
+gain is still within 0.21% of the first level's, so it is a lower bound. The model puts the 2% edge at
+1.06 V at ss. The model bench compares the model's gain with that of the transistor channel bench,
+run in the same command on the same netlists, at the full-scale pd drop of 0.88 V (gains 0.666,
+0.662 and 0.668). The logic rows simulate the RTL around the model (the reset test the RTL alone),
+and the flow rows the routed logic. The flow uses the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) libraries, because the kit has none at 1.08 V and -40 C; this is listed in `signoff/pending`.
+
+The project adds rows of its own for the supply crossings that no locked corner pairs, VREF's
+source range, the part of the comparator's offset that the swap leaves, the repairs of the first
+cut, the bias's state in the decks that start from an operating point and the routed logic's
+gate-level run. They come from the same run:
+
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| up-shifter delay, worst edge | 5 ns max | 1.96 | 2.61 | 1.76 | lsup |
+| up-shifter delay, vdda 3.6 V at ss, 3.0 V at ff | 5 ns max | | 2.47 | 2.00 | lsup |
+| comparator decision from the clock edge | 40 ns max | 9.63 | 8.43 | 11.2 | cmp_os |
+| comparator decision, vdda 3.0 V with vddl 1.32 V | 40 ns max | | 7.58 | | cmp_os |
+| offset left by the swap, worst of 20 seeds | within 0.3 mV | 0.14 | 0.21 | 0.14 | cmp_os |
+| offset left by the swap, VREF through 10 ohm | within 0.3 mV | 0.08 | 0.08 | 0.10 | cmp_os |
+| offset left by the swap, a second comparator on the pin, 10 ohm and 1 kohm | within 0.3 mV | 0.08, 0.13 | 0.08, 0.17 | 0.10, 0.14 | cmp_os |
+| residual offset, VREF through 10 ohm, no mismatch | 3 mV max | 0.11 | 0.87 | 0.37 | channel |
+| residual after calibrating under 100 mV ripple on vdda, worst phase | 3 mV max | 0.90 | 0.63 | 1.37 | channel |
+| dark read right after a full-scale read | 3 mV max | 0.02 | 0.81 | 0.49 | channel |
+| 48 DAC units against VREF over the replica resistor | within 5% | 0.79 | 0.56 | 1.15 | startup |
+| vrst against vdda - VREF / 4 | within 20 mV | -0.82 | -0.31 | -1.53 | startup |
+| bias supply current at the operating point of the loop, settle, trim and noise decks | 50 uA min | 108.8 | 115.6 | 109.4 | each |
 | routed petal_cal in the Icarus bench, failures (routed netlist around the model) | 0 | 0 | | | flow |
 
-Each drawn block's own configuration passed DRC, LVS and its row in the same run: petal_cds
-(CDS gain 0.787, 0.788, 0.786 at tt, ss, ff, at least 0.76, and the layout fault caught),
-petal_tdac (trim reach 43.3, 42.9, 44.1 mV, and its schematic fault caught by LVS) and petal_cmp
-(no wrong decision at 1 mV). The three faults of petal.toml were caught: the vbdac diode with
-twelve units (trim_range), the buffer's input pair drawn 5 um long (settling, 254 to 264 ns when
-it was planted; the model's buffer time constant moves from 8.7 to 40 ns and its trim step from
-1.38 to 5.33 mV, `doc/design-notes.md`) and the logic fault (function_tt). Each block's shortest
-bench also ran at the crossings, with every row met (`doc/crossings.md`).
+Each block's own configuration passed DRC, LVS and its row in the same run, on its extracted
+layout with the neighbouring blocks of its bench from their schematics:
+
+| block | row | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| petal_pixel | gain from pd to the follower's output at dark | 0.8 min | 0.844 | 0.840 | 0.846 |
+| petal_sink | column current | 8 to 12 uA | 10.2 | 10.4 | 11.0 |
+| petal_lsf | vdda minus the follower's output at dark | 0.4 V min | 0.70 | 0.60 | 0.82 |
+| petal_cds | CDS gain | 0.76 min | 0.787 | 0.788 | 0.786 |
+| petal_buf | settling of a 0.5 V step, worst code | 200 ns max | 78.0 | 78.6 | 71.7 |
+| petal_tdac | trim reach | 40 mV min | 44.6 | 43.1 | 46.3 |
+| petal_cmp | wrong decisions at 1 mV | 0 | 0 | 0 | 0 |
+| petal_lsup | up-shifter delay | 5 ns max | 1.96 | 2.61 | 1.76 |
+| petal_bias | start-up after a 1 us ramp | 5 us max | 0.93 | 0.87 | 1.01 |
+
+Every planted fault was caught: in petal_cds a Cc unit left off x, in petal_tdac the MSB's
+steering swapped in the schematic, and in petal_buf half of the input pair on the wrong folding
+node, each by LVS; in petal.toml the vbdac diode with twelve units (trim_range), the buffer's input
+pair 5 um long in the schematic and the drawing (settling) and the logic fault (function_tt). Each
+block's shortest bench also ran at the crossings (`make crossings`, `doc/crossings.md`), and VREF's
+source range with the eight seeds at every corner (`make reference-range`,
+`doc/reference_range.md`, run on 68cc232 with the same channel): every row was met, the residual
+at most 0.93 mV.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -150,8 +169,8 @@ column ADC) must present that load until `cal_done`.
 
 Three conditions must hold at the release of `rst_n`:
 
-- Both supplies have been valid for at least 6 us. The bias settles within 0.94 us of a
-  1 us ramp (startup bench, schematic bias, in the run of the results above).
+- Both supplies have been valid for at least 6 us. The bias settles within 1.06 us of a
+  1 us ramp (startup bench, extracted bias, in the run of the results above).
 - No row is selected.
 - No row reset toggles until `cal_done` rises.
 
@@ -217,4 +236,4 @@ A picture of each block is `doc/layout_BLOCK.png`, made by `layout/png.py` from 
 | `meas/` | Python measurement code that the decks' post scripts run |
 | `tests/` | pytest tests, logic benches, the d_cosim smoke deck, planted faults and cases |
 | `signoff/` | configurations, the locked limits, the crossings' configuration and the pending list |
-| `doc/` | datasheet, design notes, the review table, the crossings, the model records, the curves and the layout pictures |
+| `doc/` | datasheet, design notes, the review table, the crossings, the VREF source range, the model records, the curves and the layout pictures |

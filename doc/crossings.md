@@ -15,7 +15,7 @@ as in signoff/petal.toml. Each block's shortest bench runs once at each crossing
 
 Each row as signoff judged it at the crossings.
 
-- cds_range: met: 0.734346 V (at least 0.6) at ss_hot; 4 values from 0.73435 to 0.7557
+- cds_range: met: 0.734203 V (at least 0.6) at ss_hot; 4 values from 0.7342 to 0.75561
 - settling: met: 127.757 ns (at most 200) at ff_wcs; 4 values from 47.785 to 127.76
 - trim_range: met: 44.2575 mV (at least 40) at ff_wcs; 4 values from 44.258 to 46.489
 - buffer_stability: met: 79.1683 deg (at least 60) at ss_bcs; 4 values from 79.168 to 81.746
@@ -24,25 +24,25 @@ Each row as signoff judged it at the crossings.
 - lsup_delay: met: 3.083 ns (at most 5) at ss_hot; 4 values from 1.7849 to 3.083
 - lsup_crossings: met: 3.083 ns (at most 5) at ss_hot vdd=3.0; 8 values from 1.7849 to 3.083
 - lsup_levels: met: 1 (at least 1) at ss_hot vdd=3.0; 8 values from 1 to 1
-- cmp_decision: met: 12.924 ns (at most 40) at ss_hot; 4 values from 8.199 to 12.924
-- cmp_decision_crossing: met: 12.167 ns (at most 40) at ss_hot vddl=1.32; 4 values from 7.432 to 12.167
+- cmp_decision: met: 14.667 ns (at most 40) at ss_hot; 4 values from 8.45 to 14.667
+- cmp_decision_crossing: met: 11.871 ns (at most 40) at ss_hot vddl=1.32; 4 values from 7.561 to 11.871
 - dac_reference_final: met: 1.48898 % (at least -5, at most 5) at ff_wcs ramp_us=1; 8 values from 0.31206 to 1.489
 - vrst_final: met: -1.971 mV (at least -20, at most 20) at ff_wcs ramp_us=1; 8 values from -1.971 to -0.282
-- cmp_swap_residual_1k: met: 0.166659 mV (at least -0.3, at most 0.3) at ss_bcs r_vref=1000; 4 values from 0.077489 to 0.16666
+- cmp_swap_residual_10: met: 0.194367 mV (at least -0.3, at most 0.3) at ss_bcs r_vref=10; 4 values from 0.012155 to 0.19437
 - cmp_swap_residual_shared: met: 0.243784 mV (at least -0.3, at most 0.3) at ff_wcs r_vref=1000 second=1; 8 values from 0.012314 to 0.24378
 - bias_runs_loop: met: 77.4441 uA (at least 50) at ff_wcs; 4 values from 77.444 to 165.07
 - bias_runs_settle: met: 77.4441 uA (at least 50) at ff_wcs; 4 values from 77.444 to 165.07
 - bias_runs_trim: met: 77.4441 uA (at least 50) at ff_wcs; 4 values from 77.444 to 165.07
-- cmp_swap_residual_crossings: met: 0.194367 mV (at least -0.3, at most 0.3) at ss_bcs; 4 values from 0.012155 to 0.19437
+- cmp_swap_residual_crossings: met: 0.166659 mV (at least -0.3, at most 0.3) at ss_bcs; 4 values from 0.077489 to 0.16666
 
 ## Figures
 
 | bench | crossing | at | figures |
 |---|---|---|---|
-| cds_lin | ss_hot |  | range_v 0.73435, chain_gain 0.65445, levels 11, worst_gain_error_pct 0.22429 |
-| cds_lin | ff_low |  | range_v 0.73934, chain_gain 0.65833, levels 11, worst_gain_error_pct 0.22406 |
-| cds_lin | ss_bcs |  | range_v 0.73923, chain_gain 0.65726, levels 11, worst_gain_error_pct 0.27787 |
-| cds_lin | ff_wcs |  | range_v 0.7557, chain_gain 0.66908, levels 11, worst_gain_error_pct 0.32007 |
+| cds_lin | ss_hot |  | range_v 0.7342, chain_gain 0.65311, levels 11, worst_gain_error_pct 0.3692 |
+| cds_lin | ff_low |  | range_v 0.73935, chain_gain 0.65823, levels 11, worst_gain_error_pct 0.23732 |
+| cds_lin | ss_bcs |  | range_v 0.73919, chain_gain 0.65721, levels 11, worst_gain_error_pct 0.28331 |
+| cds_lin | ff_wcs |  | range_v 0.75561, chain_gain 0.6675, levels 11, worst_gain_error_pct 0.51677 |
 | settle | ss_hot |  | bias_ua 77.811, t_settle_ns 118.16, t_up_ns 112.43, t_down_ns 118.16, t_settle_code0_ns 105.98, t_settle_code32_ns 109.61, t_settle_code63_ns 118.16 |
 | settle | ff_low |  | bias_ua 108.42, t_settle_ns 71.22, t_up_ns 71.22, t_down_ns 68.922, t_settle_code0_ns 70.941, t_settle_code32_ns 70.918, t_settle_code63_ns 71.22 |
 | settle | ss_bcs |  | bias_ua 165.07, t_settle_ns 47.785, t_up_ns 47.785, t_down_ns 42.993, t_settle_code0_ns 47.785, t_settle_code32_ns 47.461, t_settle_code63_ns 47.598 |
@@ -75,18 +75,18 @@ Each row as signoff judged it at the crossings.
 | lsup | ss_bcs | vdd=3.6 | t_in_rise 1.2053e-07, t_out_rise 1.2123e-07, t_outb_fall 1.2198e-07, t_in_fall 1.7053e-07, t_out_fall 1.7298e-07, t_outb_rise 1.7215e-07, out_high 3.6, outb_low -1.638e-06, out_low 8.5481e-08, outb_high 3.6, rise_ns 1.448, fall_ns 2.4494, delay_ns 2.4494, swing_mv 359.99, flips 1 |
 | lsup | ff_wcs | vdd=3.0 | t_in_rise 1.2055e-07, t_out_rise 1.2097e-07, t_outb_fall 1.222e-07, t_in_fall 1.7055e-07, t_out_fall 1.7258e-07, t_outb_rise 1.7127e-07, out_high 3, outb_low -2.4336e-06, out_low 2.4781e-07, outb_high 3, rise_ns 1.6557, fall_ns 2.0297, delay_ns 2.0297, swing_mv 299.99, flips 1 |
 | lsup | ff_wcs | vdd=3.6 | t_in_rise 1.2055e-07, t_out_rise 1.2097e-07, t_outb_fall 1.2197e-07, t_in_fall 1.7055e-07, t_out_fall 1.7233e-07, t_outb_rise 1.7126e-07, out_high 3.6, outb_low -2.7743e-06, out_low 2.2957e-07, outb_high 3.6, rise_ns 1.4224, fall_ns 1.7849, delay_ns 1.7849, swing_mv 359.99, flips 1 |
-| cmp_os | ss_hot |  | up_low 0.0001588, down_low 5.8793e-05, up_high -3.4381e-05, down_high -0.00013459, t_rise_low 3.7129e-06, t_fall_low 3.913e-06, t_rise_high 6.9134e-06, t_fall_high 6.7129e-06, out_max 1.1168, out_min -0.048223, idda -4.841e-06, vos_mv 0.1088, vos_swap_mv -0.084485, residual_mv 0.012155, hyst_mv 0.10021, t_decide_ns 12.924, swing_mv 144.81, idda_ua 4.841 |
-| cmp_os | ff_low |  | up_low 0.00026528, down_low 0.00016499, up_high 3.8122e-05, down_high -6.2033e-05, t_rise_low 3.7103e-06, t_fall_low 3.9109e-06, t_rise_high 6.9109e-06, t_fall_high 6.7105e-06, out_max 1.118, out_min -0.061745, idda -5.4842e-06, vos_mv 0.21513, vos_swap_mv -0.011956, residual_mv 0.10159, hyst_mv 0.10029, t_decide_ns 10.448, swing_mv 146.03, idda_ua 5.4842 |
-| cmp_os | ss_bcs |  | up_low 0.00034762, down_low 0.00024748, up_high 0.00019135, down_high -8.9769e-06, t_rise_low 3.7083e-06, t_fall_low 3.9087e-06, t_rise_high 6.5079e-06, t_fall_high 6.9086e-06, out_max 1.121, out_min -0.058839, idda -4.3431e-06, vos_mv 0.29755, vos_swap_mv 0.091186, residual_mv 0.19437, hyst_mv 0.20033, t_decide_ns 8.199, swing_mv 149.02, idda_ua 4.3431 |
-| cmp_os | ff_wcs |  | up_low 0.00021707, down_low 0.00011773, up_high -7.6899e-05, down_high -0.00017677, t_rise_low 3.9106e-06, t_fall_low 3.7118e-06, t_rise_high 6.9108e-06, t_fall_high 6.711e-06, out_max 1.3604, out_min -0.064693, idda -7.0897e-06, vos_mv 0.1674, vos_swap_mv -0.12684, residual_mv 0.020282, hyst_mv 0.099876, t_decide_ns 11.322, swing_mv 172.42, idda_ua 7.0897 |
-| cmp_os | ss_hot | vddl=1.32 | up_low 0.00016483, down_low 6.4932e-05, up_high -4.0276e-05, down_high -0.00014057, t_rise_low 3.7123e-06, t_fall_low 3.9121e-06, t_rise_high 6.9127e-06, t_fall_high 6.712e-06, out_max 1.3635, out_min -0.058188, idda -4.7711e-06, vos_mv 0.11488, vos_swap_mv -0.090421, residual_mv 0.01223, hyst_mv 0.10029, t_decide_ns 12.167, swing_mv 175.51, idda_ua 4.7711 |
-| cmp_os | ff_low | vddl=1.32 | up_low 0.00027009, down_low 0.00016983, up_high 3.778e-05, down_high -6.2488e-05, t_rise_low 3.71e-06, t_fall_low 3.9106e-06, t_rise_high 6.9106e-06, t_fall_high 6.7101e-06, out_max 1.3623, out_min -0.06715, idda -5.4642e-06, vos_mv 0.21996, vos_swap_mv -0.012354, residual_mv 0.1038, hyst_mv 0.10027, t_decide_ns 10.144, swing_mv 174.27, idda_ua 5.4642 |
-| cmp_os | ss_bcs | vddl=1.32 | up_low 0.00036073, down_low 0.00026074, up_high 0.00018094, down_high 8.1161e-05, t_rise_low 3.7076e-06, t_fall_low 3.9076e-06, t_rise_high 6.7079e-06, t_fall_high 6.9075e-06, out_max 1.3735, out_min -0.070578, idda -4.3087e-06, vos_mv 0.31073, vos_swap_mv 0.13105, residual_mv 0.22089, hyst_mv 0.099996, t_decide_ns 7.432, swing_mv 185.46, idda_ua 4.3087 |
-| cmp_os | ff_wcs | vddl=1.32 | up_low 0.00021707, down_low 0.00011773, up_high -7.6899e-05, down_high -0.00017677, t_rise_low 3.9106e-06, t_fall_low 3.7118e-06, t_rise_high 6.9108e-06, t_fall_high 6.711e-06, out_max 1.3604, out_min -0.064693, idda -7.0897e-06, vos_mv 0.1674, vos_swap_mv -0.12684, residual_mv 0.020282, hyst_mv 0.099876, t_decide_ns 11.322, swing_mv 172.42, idda_ua 7.0897 |
-| cmp_os | ss_hot | r_vref=1000 | up_low 0.00025728, down_low 0.00015882, up_high 6.6248e-06, down_high -9.3098e-05, t_rise_low 3.9122e-06, t_fall_low 3.7152e-06, t_rise_high 6.7133e-06, t_fall_high 6.9129e-06, out_max 1.1168, out_min -0.048223, idda -4.8429e-06, vos_mv 0.20805, vos_swap_mv -0.043236, residual_mv 0.082406, hyst_mv 0.099723, t_decide_ns 14.667, swing_mv 144.78, idda_ua 4.8429 |
-| cmp_os | ff_low | r_vref=1000 | up_low 0.00026196, down_low 0.00016152, up_high 1.3281e-07, down_high -9.9974e-05, t_rise_low 3.7102e-06, t_fall_low 3.9112e-06, t_rise_high 6.7105e-06, t_fall_high 6.9107e-06, out_max 1.1183, out_min -0.061788, idda -5.5333e-06, vos_mv 0.21174, vos_swap_mv -0.04992, residual_mv 0.08091, hyst_mv 0.10044, t_decide_ns 10.659, swing_mv 146.3, idda_ua 5.5333 |
-| cmp_os | ss_bcs | r_vref=1000 | up_low 0.00034274, down_low 0.00024241, up_high 9.0476e-05, down_high -8.9921e-06, t_rise_low 3.7081e-06, t_fall_low 3.9088e-06, t_rise_high 6.908e-06, t_fall_high 6.709e-06, out_max 1.121, out_min -0.059086, idda -4.3802e-06, vos_mv 0.29257, vos_swap_mv 0.040742, residual_mv 0.16666, hyst_mv 0.10033, t_decide_ns 8.45, swing_mv 149.04, idda_ua 4.3802 |
-| cmp_os | ff_wcs | r_vref=1000 | up_low 0.00027258, down_low 0.00017203, up_high 3.262e-05, down_high -0.00016728, t_rise_low 3.7106e-06, t_fall_low 3.9117e-06, t_rise_high 6.7105e-06, t_fall_high 6.3106e-06, out_max 1.3604, out_min -0.064734, idda -7.0056e-06, vos_mv 0.22231, vos_swap_mv -0.067331, residual_mv 0.077489, hyst_mv 0.1999, t_decide_ns 11.208, swing_mv 172.41, idda_ua 7.0056 |
+| cmp_os | ss_hot |  | up_low 0.00025728, down_low 0.00015882, up_high 6.6248e-06, down_high -9.3098e-05, t_rise_low 3.9122e-06, t_fall_low 3.7152e-06, t_rise_high 6.7133e-06, t_fall_high 6.9129e-06, out_max 1.1168, out_min -0.048223, idda -4.8429e-06, vos_mv 0.20805, vos_swap_mv -0.043236, residual_mv 0.082406, hyst_mv 0.099723, t_decide_ns 14.667, swing_mv 144.78, idda_ua 4.8429 |
+| cmp_os | ff_low |  | up_low 0.00026196, down_low 0.00016152, up_high 1.3281e-07, down_high -9.9974e-05, t_rise_low 3.7102e-06, t_fall_low 3.9112e-06, t_rise_high 6.7105e-06, t_fall_high 6.9107e-06, out_max 1.1183, out_min -0.061788, idda -5.5333e-06, vos_mv 0.21174, vos_swap_mv -0.04992, residual_mv 0.08091, hyst_mv 0.10044, t_decide_ns 10.659, swing_mv 146.3, idda_ua 5.5333 |
+| cmp_os | ss_bcs |  | up_low 0.00034274, down_low 0.00024241, up_high 9.0476e-05, down_high -8.9921e-06, t_rise_low 3.7081e-06, t_fall_low 3.9088e-06, t_rise_high 6.908e-06, t_fall_high 6.709e-06, out_max 1.121, out_min -0.059086, idda -4.3802e-06, vos_mv 0.29257, vos_swap_mv 0.040742, residual_mv 0.16666, hyst_mv 0.10033, t_decide_ns 8.45, swing_mv 149.04, idda_ua 4.3802 |
+| cmp_os | ff_wcs |  | up_low 0.00027258, down_low 0.00017203, up_high 3.262e-05, down_high -0.00016728, t_rise_low 3.7106e-06, t_fall_low 3.9117e-06, t_rise_high 6.7105e-06, t_fall_high 6.3106e-06, out_max 1.3604, out_min -0.064734, idda -7.0056e-06, vos_mv 0.22231, vos_swap_mv -0.067331, residual_mv 0.077489, hyst_mv 0.1999, t_decide_ns 11.208, swing_mv 172.41, idda_ua 7.0056 |
+| cmp_os | ss_hot | vddl=1.32 | up_low 0.00026629, down_low 6.6252e-05, up_high -3.4552e-05, down_high -0.00013433, t_rise_low 3.5117e-06, t_fall_low 3.9119e-06, t_rise_high 6.912e-06, t_fall_high 6.7124e-06, out_max 1.3635, out_min -0.057782, idda -4.7125e-06, vos_mv 0.16627, vos_swap_mv -0.084441, residual_mv 0.040916, hyst_mv 0.20004, t_decide_ns 11.871, swing_mv 175.47, idda_ua 4.7125 |
+| cmp_os | ff_low | vddl=1.32 | up_low 0.0002666, down_low 0.00016618, up_high -2.384e-06, down_high -0.0001024, t_rise_low 3.7099e-06, t_fall_low 3.9108e-06, t_rise_high 6.7102e-06, t_fall_high 6.9103e-06, out_max 1.3623, out_min -0.067155, idda -5.5196e-06, vos_mv 0.21639, vos_swap_mv -0.052392, residual_mv 0.082, hyst_mv 0.10041, t_decide_ns 10.305, swing_mv 174.28, idda_ua 5.5196 |
+| cmp_os | ss_bcs | vddl=1.32 | up_low 0.00035763, down_low 0.00025743, up_high 7.3957e-05, down_high -2.5658e-05, t_rise_low 3.7074e-06, t_fall_low 3.9078e-06, t_rise_high 6.9074e-06, t_fall_high 6.7081e-06, out_max 1.3734, out_min -0.070771, idda -4.3258e-06, vos_mv 0.30753, vos_swap_mv 0.024149, residual_mv 0.16584, hyst_mv 0.1002, t_decide_ns 7.561, swing_mv 185.37, idda_ua 4.3258 |
+| cmp_os | ff_wcs | vddl=1.32 | up_low 0.00027258, down_low 0.00017203, up_high 3.262e-05, down_high -0.00016728, t_rise_low 3.7106e-06, t_fall_low 3.9117e-06, t_rise_high 6.7105e-06, t_fall_high 6.3106e-06, out_max 1.3604, out_min -0.064734, idda -7.0056e-06, vos_mv 0.22231, vos_swap_mv -0.067331, residual_mv 0.077489, hyst_mv 0.1999, t_decide_ns 11.208, swing_mv 172.41, idda_ua 7.0056 |
+| cmp_os | ss_hot | r_vref=10 | up_low 0.0001588, down_low 5.8793e-05, up_high -3.4381e-05, down_high -0.00013459, t_rise_low 3.7129e-06, t_fall_low 3.913e-06, t_rise_high 6.9134e-06, t_fall_high 6.7129e-06, out_max 1.1168, out_min -0.048223, idda -4.841e-06, vos_mv 0.1088, vos_swap_mv -0.084485, residual_mv 0.012155, hyst_mv 0.10021, t_decide_ns 12.924, swing_mv 144.81, idda_ua 4.841 |
+| cmp_os | ff_low | r_vref=10 | up_low 0.00026528, down_low 0.00016499, up_high 3.8122e-05, down_high -6.2033e-05, t_rise_low 3.7103e-06, t_fall_low 3.9109e-06, t_rise_high 6.9109e-06, t_fall_high 6.7105e-06, out_max 1.118, out_min -0.061745, idda -5.4842e-06, vos_mv 0.21513, vos_swap_mv -0.011956, residual_mv 0.10159, hyst_mv 0.10029, t_decide_ns 10.448, swing_mv 146.03, idda_ua 5.4842 |
+| cmp_os | ss_bcs | r_vref=10 | up_low 0.00034762, down_low 0.00024748, up_high 0.00019135, down_high -8.9769e-06, t_rise_low 3.7083e-06, t_fall_low 3.9087e-06, t_rise_high 6.5079e-06, t_fall_high 6.9086e-06, out_max 1.121, out_min -0.058839, idda -4.3431e-06, vos_mv 0.29755, vos_swap_mv 0.091186, residual_mv 0.19437, hyst_mv 0.20033, t_decide_ns 8.199, swing_mv 149.02, idda_ua 4.3431 |
+| cmp_os | ff_wcs | r_vref=10 | up_low 0.00021707, down_low 0.00011773, up_high -7.6899e-05, down_high -0.00017677, t_rise_low 3.9106e-06, t_fall_low 3.7118e-06, t_rise_high 6.9108e-06, t_fall_high 6.711e-06, out_max 1.3604, out_min -0.064693, idda -7.0897e-06, vos_mv 0.1674, vos_swap_mv -0.12684, residual_mv 0.020282, hyst_mv 0.099876, t_decide_ns 11.322, swing_mv 172.42, idda_ua 7.0897 |
 | cmp_os | ss_hot | r_vref=10 second=1 | up_low 0.00015846, down_low 5.8442e-05, up_high -3.37e-05, down_high -0.00013394, t_rise_low 3.7128e-06, t_fall_low 3.913e-06, t_rise_high 6.9135e-06, t_fall_high 6.7129e-06, out_max 1.117, out_min -0.048213, idda -9.6825e-06, vos_mv 0.10845, vos_swap_mv -0.083822, residual_mv 0.012314, hyst_mv 0.10024, t_decide_ns 12.989, swing_mv 145.03, idda_ua 9.6825 |
 | cmp_os | ss_hot | r_vref=1000 second=1 | up_low 0.00036121, down_low 0.00026156, up_high 0.00010505, down_high 5.5997e-06, t_rise_low 3.9126e-06, t_fall_low 3.7132e-06, t_rise_high 6.9124e-06, t_fall_high 6.7134e-06, out_max 1.117, out_min -0.048254, idda -9.5834e-06, vos_mv 0.31139, vos_swap_mv 0.055324, residual_mv 0.18335, hyst_mv 0.099644, t_decide_ns 12.889, swing_mv 145.04, idda_ua 9.5834 |
 | cmp_os | ff_low | r_vref=10 second=1 | up_low 0.00026493, down_low 0.00016462, up_high 3.8268e-05, down_high -6.1911e-05, t_rise_low 3.7103e-06, t_fall_low 3.911e-06, t_rise_high 6.911e-06, t_fall_high 6.7105e-06, out_max 1.1184, out_min -0.061927, idda -1.0956e-05, vos_mv 0.21477, vos_swap_mv -0.011822, residual_mv 0.10148, hyst_mv 0.10032, t_decide_ns 10.479, swing_mv 146.42, idda_ua 10.956 |

@@ -1,7 +1,8 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from
-schematic runs of `signoff sim` unless an entry says otherwise.
+Each entry is a failure met while designing, with its cause and the fix. Figures are from runs
+of `signoff sim`, on the schematic until a block was drawn and on its extracted layout after, unless
+an entry says otherwise.
 
 ## Signal chain
 
@@ -145,6 +146,15 @@ rsil into 5 pF of its own, and the pin keeps its 5 pF for the clamp and the DAC 
   1 kohm then left 0.38 mV at ff with slow passives. 1.4 kohm (`rsil w=1u l=200u`, 7 ns with 5 pF)
   keeps every case of the three corners and the four crossings within 0.27 mV (cmp_os, nominal,
   drawn comparator, `signoff sim` runs of the filter length).
+- **Both ends of VREF's source.** With the filter, the channel (every block extracted) read, without
+  mismatch, 0.11, 0.87 and 0.37 mV at tt, ss and ff with 10 ohm and 0.00, 0.93 and 0.51 mV with
+  1 kohm; over the eight seeds the worst were 0.89, 0.84 and 0.71 mV with 10 ohm and 0.82, 0.92 and
+  0.91 mV with 1 kohm (`make reference-range`, `doc/reference_range.md`). The ends differ by less than
+  0.2 mV, and 1 kohm gave the largest figure at ss and ff, so the channel and comparator benches now
+  default to 1 kohm and rows of our own hold 10 ohm. Before the filter the stiff end was the worse
+  one by far (3.17 mV at ff). The ripple phase of the calibration_under_ripple row (62.5 ns) was found
+  by `make ripple-phases` before the filter, with the rest of the channel schematic, and has not
+  been searched again on the drawn channel.
 - **The timestep stop at 16.4 us.** The channel bench's run with the full-scale read stopped with
   'timestep too small' on the kit buffers' extracted netlist, at the select edge of a row after the
   last read, 0.4 us before the run ends; the ripple-phases run of the same kind stopped there too.
@@ -234,7 +244,8 @@ unless a line names another run.
   segments in series become `b` resistors of at most 20 segments, and every capacitor is kept (the
   bias keeps 5095 of 5106 fF, the other blocks all of theirs). The bias has 46 devices, the buffer 12,
   the DAC 25, the comparator 36. signoff's LVS checks both the drawing and this netlist against
-  the schematic.
+  the schematic. The clean CI run of f63151d, with every block extracted in every
+  bench, took 111.0 CPU-minutes, against 114.9 for the run of 92c02ce with only the core drawn.
 - **A bias resistor merged in one piece cost 8 deg of phase margin.** With each chain as a single
   resistor, the reference OTA's margin at ff fell from 75.7 to 68.2 deg, since 140 segments'
   capacitance then sat at the two ends. In pieces of 20 segments it is 75.4 deg, against 76.3 deg
