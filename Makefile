@@ -9,7 +9,7 @@ MODEL := model/petal_channel.sv
 MODEL_PARAMS := model/params/tt.txt
 
 .PHONY: rtl model model-params model-records datasheet logic-test deps layout run test forced-offset crossings ripple-phases \
-        reference-range
+        reference-range drift
 
 PYTHON  := python3
 SIGNOFF := signoff
@@ -170,3 +170,14 @@ ripple-phases: deps rtl layout
 	  --at ripple_delay=$(RIPPLE_DELAYS) --at r_vref=1000 -j $$(nproc) --out $(BUILD)/ripple_phases \
 	  > $(BUILD)/ripple_phases.log 2>&1 || { tail -20 $(BUILD)/ripple_phases.log; exit 1; }
 	grep -E '^channel ' $(BUILD)/ripple_phases.log
+
+# OUTSIDE CI: RESIDUAL AGAINST TEMPERATURE AFTER A START-UP CALIBRATION
+# Calibrated at 27 C, read at -40, 27 and 105 C with the code held, every corner, without mismatch
+# and with the eight seeds, CORES runs at a time. A failing run is recorded too.
+CORES ?= $(shell nproc)
+
+drift: deps rtl layout
+	rm -rf $(BUILD)/drift
+	-$(SIGNOFF) sim signoff/drift/petal_drift.toml drift --corner tt,ss,ff --samples 8 -j $(CORES) \
+	  --out $(BUILD)/drift > $(BUILD)/drift.log 2>&1
+	$(PYTHON) doc/drift.py $(BUILD)/drift/spec/drift doc/drift.md

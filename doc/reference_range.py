@@ -17,9 +17,9 @@ class RecordError(Exception):
     pass
 
 
-def figures(folder):
-    """The figures that the channel's post script printed for one run."""
-    log = Path(folder) / "post.log"
+def figures(folder, name="post.log"):
+    """The figures that a run's post script (or command) printed into its log."""
+    log = Path(folder) / name
     if not log.is_file():
         raise RecordError(f"{log}: no such file")
     found = {}

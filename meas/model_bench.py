@@ -31,7 +31,8 @@ SMALL_SIGNAL = re.compile(r"(?im)^\s*\.?(?:dc|ac|noise|op)\b")
 
 # column timing of benches/read_cycle.inc
 CLAMP_TO_SAMPLE = 600e-9
-CLOCK_PERIOD = 100e-9
+STROBE_PERIOD = 200e-9      # petal_cal strobes every other clock cycle
+SETTLED = 800e-9            # end of each search in benches/model/comparator.spice
 LIGHT = 0.95                # full-scale pd drop of the channel bench
 LATCH_TURN_ON = 1.0         # fall of the pair's drains at which the NMOS latch takes over, about one threshold
 
@@ -177,6 +178,12 @@ def characterise(runner, light):
     found["buffer"] = params.table(hold, out, 0.8, vdd - 0.5)
     code, out = table_columns(folder / "dac_dc.txt", "out")
     found["dac_shift"] = params.code_shifts(code, out, 64, 32)
+
+    runner.block("hold_trim")
+    columns = load(folder / "hold_trim.txt")
+    found["hold_trim"] = params.bit_steps(columns["time"], column(columns, "hold"),
+                                          [column(columns, f"t{bit}") for bit in range(6)],
+                                          column(columns, "vddl")[-1] / 2)
     columns = load(folder / "buffer_step.txt")
     time, stimulus, out = columns["time"], column(columns, "step"), column(columns, "out")
     edges = params.step_edges(time, stimulus, 5e-3)
@@ -196,13 +203,12 @@ def characterise(runner, light):
     logic, analog = column(columns, "vddl")[-1] / 2, column(columns, "vdda")[-1] / 2
     swap = params.crossings_one(time, column(columns, "swap_src"), logic, +1)
     difference = column(columns, "difference")
-    # both searches have settled 400 ns before they end
-    trip_low = params.trip_point(time, difference, out, logic, swap - 400e-9, swap)
-    trip_high = params.trip_point(time, difference, out, logic, time[-1] - 400e-9, time[-1])
+    trip_low = params.trip_point(time, difference, out, logic, swap - SETTLED, swap)
+    trip_high = params.trip_point(time, difference, out, logic, time[-1] - SETTLED, time[-1])
     found["cmp_offset"], found["cmp_residual"] = params.swap_offsets(trip_low, trip_high)
-    settled = [(swap - 400e-9, swap), (time[-1] - 400e-9, time[-1])]
+    settled = [(swap - SETTLED, swap), (time[-1] - SETTLED, time[-1])]
     delays = np.concatenate([params.decision_delays(time, column(columns, "clk_src"), out, logic, logic, start, stop,
-                                                    CLOCK_PERIOD) for start, stop in settled])
+                                                    STROBE_PERIOD) for start, stop in settled])
     found["cmp_delay"] = float(np.median(delays))
     integration = params.integration_time(time, column(columns, "clk"), column(columns, "xdut.dp"),
                                           column(columns, "xdut.dn"), analog, LATCH_TURN_ON, settled[0][0], time[-1])
@@ -231,6 +237,7 @@ def parameter_lines(found):
     lines += [f"buffer_hold[{k}] {value:.9g}" for k, value in enumerate(buffer_hold)]
     lines += [f"buffer_out[{k}] {value:.9g}" for k, value in enumerate(buffer_out)]
     lines += [f"dac_shift[{k}] {value:.9g}" for k, value in enumerate(found["dac_shift"])]
+    lines += [f"hold_trim[{k}] {value:.9g}" for k, value in enumerate(found["hold_trim"])]
     for name in SCALARS[1:]:
         value = float(found[name])
         if not np.isfinite(value):
@@ -250,12 +257,20 @@ def write_parameters(path, found, corner, decks):
 def channel_deck(runner):
     """benches/channel.spice as signoff would run it, through the full-scale read, with the logic linked in and pd
     and clamp saved."""
-    text = assemble(CHANNEL_DECK, runner.header, runner.netlist, {"reads": 4})
+    text = link_logic(assemble(CHANNEL_DECK, runner.header, runner.netlist, {"reads": 4}), runner.folder)
+    for command in ("save", "wrdata"):
+        text = with_vectors(text, command, ["v(pd)", "v(clamp)"])
+    return text
+
+
+def link_logic(text, folder):
+    """The deck with each d_cosim library under $ROOT linked into the run folder, as signoff does: ngspice
+    lower-cases the paths in sim_args."""
     if not LOGIC.is_file():
         raise BenchError(f"{LOGIC} is missing")
 
     def link(match):
-        place = runner.folder / Path(match[1]).name.lower()
+        place = Path(folder) / Path(match[1]).name.lower()
         if place.is_symlink() or place.exists():
             place.unlink()
         place.symlink_to(ROOT / match[1])
@@ -263,9 +278,7 @@ def channel_deck(runner):
 
     text = re.sub(r'sim_args=\["\$ROOT/([^"]+)"', link, text)
     if "$ROOT" in text:
-        raise BenchError("the channel deck names $ROOT outside sim_args")
-    for command in ("save", "wrdata"):
-        text = with_vectors(text, command, ["v(pd)", "v(clamp)"])
+        raise BenchError("the deck names $ROOT outside sim_args")
     return text
 
 
@@ -378,7 +391,8 @@ def main():
                    cmp_residual_mv=found["cmp_residual"] * 1e3,
                    follower_gain=params.secant_gain(*found["follower"], found["pd_reset"] - drop, found["pd_reset"]),
                    buffer_tau_ns=found["buffer_tau"] * 1e9, cmp_noise_uv=found["cmp_noise"] * 1e6,
-                   trim_step_mv=(found["dac_shift"][-1] - found["dac_shift"][0]) / 63 * 1e3)
+                   trim_step_mv=(found["dac_shift"][-1] - found["dac_shift"][0]) / 63 * 1e3,
+                   hold_trim_uv=float(np.max(np.abs(found["hold_trim"]))) * 1e6)
     if with_chain:
         if gain_chain <= 0:
             raise BenchError(f"a chain gain of {gain_chain:g}")

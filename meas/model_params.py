@@ -87,6 +87,24 @@ def code_shifts(sweep, value, codes, middle, offset=0.25):
     return levels - levels[middle]
 
 
+def bit_steps(time, value, bits, level, settle=200e-9, span=150e-9, guard=10e-9):
+    """value's step at the one edge of each bit line, counted per rising edge: a falling edge's step is
+    turned round. Each level is the mean over span, ending guard before the edge or starting settle after it."""
+    finite(time, value, *bits)
+    steps = []
+    for number, bit in enumerate(bits):
+        edges = [(when, direction) for direction in (+1, -1) for when in crossings(time, bit, level, direction)]
+        if len(edges) != 1:
+            raise MeasureError(f"bit {number} has {len(edges)} edges where one is expected")
+        (when, direction), = edges
+        if when - guard - span < time[0] or when + settle + span > time[-1]:
+            raise MeasureError(f"bit {number}'s edge at {when:g} s leaves no room for the levels round it")
+        before = window_mean(time, value, when - guard - span, when - guard)
+        after = window_mean(time, value, when + settle, when + settle + span)
+        steps.append(direction * (after - before))
+    return np.array(steps)
+
+
 # CDS
 
 def cds_steps(time, hold, source, clamp_opens, step_at, sample_opens, settle=100e-9, span=80e-9):

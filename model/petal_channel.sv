@@ -32,6 +32,7 @@ package petal_model;
 
   // trim DAC
   real dac_shift[64];                   // out at each code minus out at code 32, V
+  real hold_trim[6];                    // hold's step as each trim bit rises with the sample open, V
 
   // comparator
   real cmp_offset;                      // V, the part that the swap cancels
@@ -44,6 +45,7 @@ package petal_model;
   real cmp_offset_draw = 0.0;           // V at the comparator's input
   real cmp_residual_draw = 0.0;         // V, what the swap leaves
   real dac_scale = 1.0;                 // trim step against the block run's
+  real dac_bit_draw[6];                 // V added to each bit's weight, 0 unless drawn
 
   bit  noise_on = 1'b1;
   int unsigned noise_state = 32'd1;
@@ -63,6 +65,7 @@ package petal_model;
     bit    seen_buffer_hold[MAX_POINTS];
     bit    seen_buffer_out[MAX_POINTS];
     bit    seen_dac[64];
+    bit    seen_hold_trim[6];
 
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model parameters: cannot open %s", path);
@@ -70,6 +73,7 @@ package petal_model;
     follower_points = 0;
     buffer_points = 0;
     foreach (seen_dac[k]) seen_dac[k] = 1'b0;
+    foreach (seen_hold_trim[k]) seen_hold_trim[k] = 1'b0;
     for (int k = 0; k < MAX_POINTS; k++) begin
       seen_follower_pd[k] = 1'b0;
       seen_follower_in[k] = 1'b0;
@@ -92,13 +96,14 @@ package petal_model;
       end
 
       if (index >= 0) begin
-        if (index >= MAX_POINTS || (base == "dac_shift" && index > 63))
+        if (index >= MAX_POINTS || (base == "dac_shift" && index > 63) || (base == "hold_trim" && index > 5))
           $fatal(1, "model parameters: index out of range in %s", name);
         if (base == "follower_pd") begin follower_pd[index] = value; seen_follower_pd[index] = 1'b1; end
         else if (base == "follower_in") begin follower_in[index] = value; seen_follower_in[index] = 1'b1; end
         else if (base == "buffer_hold") begin buffer_hold[index] = value; seen_buffer_hold[index] = 1'b1; end
         else if (base == "buffer_out") begin buffer_out[index] = value; seen_buffer_out[index] = 1'b1; end
         else if (base == "dac_shift") begin dac_shift[index] = value; seen_dac[index] = 1'b1; end
+        else if (base == "hold_trim") begin hold_trim[index] = value; seen_hold_trim[index] = 1'b1; end
         else $fatal(1, "model parameters: unknown table %s", base);
         continue;
       end
@@ -138,6 +143,7 @@ package petal_model;
       if (k > 0 && buffer_hold[k] <= buffer_hold[k - 1]) $fatal(1, "model parameters: buffer_hold not ascending at %0d", k);
     end
     foreach (seen_dac[k]) if (!seen_dac[k]) $fatal(1, "model parameters: dac_shift[%0d] missing", k);
+    foreach (seen_hold_trim[k]) if (!seen_hold_trim[k]) $fatal(1, "model parameters: hold_trim[%0d] missing", k);
     if (buffer_tau <= 0.0 || buffer_slew_rise <= 0.0 || buffer_slew_fall <= 0.0 || cmp_delay < 0.0)
       $fatal(1, "model parameters: buffer_tau, slew or cmp_delay out of range");
   endtask
@@ -162,8 +168,20 @@ package petal_model;
     return buffer_out[buffer_points - 1];
   endfunction
 
+  // A draw moves each bit's weight; code 32 stays the reference of dac_shift.
   function automatic real trim_shift(input logic [5:0] code);
-    return dac_shift[code] * dac_scale;
+    real shift;
+    shift = dac_shift[code] * dac_scale;
+    for (int k = 0; k < 6; k++) shift += (real'(code[k]) - real'(k == 5)) * dac_bit_draw[k];
+    return shift;
+  endfunction
+
+  // hold's move when the trim code changes from one code to another with the sample open
+  function automatic real hold_kick(input logic [5:0] from_code, input logic [5:0] to_code);
+    real kick;
+    kick = 0.0;
+    for (int k = 0; k < 6; k++) kick += (real'(to_code[k]) - real'(from_code[k])) * hold_trim[k];
+    return kick;
   endfunction
 
   // NOISE
@@ -244,13 +262,15 @@ endmodule
 // CDS
 // With the clamp closed x sits at vref. Once it opens x follows the input by the charge-sharing
 // gain from the level it had then, and the sample switch freezes it onto hold. The kT/C of each
-// switch and the follower's noise at each of the two samples are drawn as the switch opens.
+// switch and the follower's noise at each of the two samples are drawn as the switch opens. While
+// the sample is open, each change of the trim code kicks hold through the wiring's coupling.
 module petal_cds_model (
-    input  logic clamp,                 // high closes the switch
-    input  logic sample,                // high closes the switch
-    input  real  cds_in,
-    input  real  vref,
-    output real  hold
+    input  logic       clamp,           // high closes the switch
+    input  logic       sample,          // high closes the switch
+    input  real        cds_in,
+    input  real        vref,
+    input  logic [5:0] trim,
+    output real        hold
 );
   import petal_model::*;
 
@@ -260,8 +280,11 @@ module petal_cds_model (
   real  in_start = 0.0;
   real  x = 0.0;
   real  held = 0.0;
+  logic [5:0] trim_was = 6'd32;
 
-  always @(clamp or sample or cds_in or vref) begin
+  always @(clamp or sample or cds_in or vref or trim) begin
+    if (!sample && trim != trim_was) held += hold_kick(trim_was, trim);
+    trim_was = trim;
     if (clamp_was && !clamp) begin
       x_start = vref + cds_clamp_step + gauss(cds_noise_clamp);
       in_start = cds_in + gauss(follower_noise);
@@ -363,7 +386,7 @@ module petal_channel (
   real hold;
 
   petal_follower_model follower (.row_rst_n, .row_sel, .light, .pd, .cds_in);
-  petal_cds_model      cds (.clamp, .sample, .cds_in, .vref, .hold);
+  petal_cds_model      cds (.clamp, .sample, .cds_in, .vref, .trim, .hold);
   petal_buffer_model   buffer (.hold, .sample, .trim, .out);
   petal_cmp_model      comparator (.cmpclk, .swap, .vref, .cmp);
 

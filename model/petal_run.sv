@@ -226,7 +226,8 @@ module petal_run;
     end
 
     // One calibration and dark read per mismatch draw. A draw adds a comparator offset, a comparator
-    // residual and a buffer offset (V) to the block runs' values, and scales the trim step.
+    // residual and a buffer offset (V) to the block runs' values, scales the trim step and moves the
+    // weight of each trim bit (V, bit 0 first).
     else if (mode == "draws") begin
       int fd;
       int count;
@@ -235,14 +236,17 @@ module petal_run;
       real residual_draw;
       real buffer_draw;
       real scale_draw;
+      real bits[6];
       if (!$value$plusargs("draws=%s", draws_path)) $fatal(1, "no +draws=FILE");
       fd = $fopen(draws_path, "r");
       if (fd == 0) $fatal(1, "cannot open %s", draws_path);
       count = 0;
       while ($fgets(line, fd) != 0) begin
         if (line.len() < 2 || line.substr(0, 0) == "#") continue;
-        if ($sscanf(line, "%g %g %g %g", comparator, residual_draw, buffer_draw, scale_draw) != 4 || scale_draw <= 0.0)
+        if ($sscanf(line, "%g %g %g %g %g %g %g %g %g %g", comparator, residual_draw, buffer_draw, scale_draw,
+                    bits[0], bits[1], bits[2], bits[3], bits[4], bits[5]) != 10 || scale_draw <= 0.0)
           $fatal(1, "unreadable draw: %s", line);
+        foreach (bits[k]) dac_bit_draw[k] = bits[k];
         cmp_offset_draw = comparator;
         cmp_residual_draw = residual_draw;
         buffer_offset = buffer_draw;
@@ -251,8 +255,7 @@ module petal_run;
         read(0.0, level);
         read(0.0, level);
         read(0.0, dark);
-        $display("draw %0d resid_mv %0.6f code %0d cal_sat %0d", count,
-                 (dark > vref ? dark - vref : vref - dark) * 1e3, trim, cal_sat);
+        $display("draw %0d offset_mv %0.6f code %0d cal_sat %0d", count, (dark - vref) * 1e3, trim, cal_sat);
         count++;
       end
       $fclose(fd);

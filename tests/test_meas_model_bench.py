@@ -78,16 +78,18 @@ def found_parameters():
     found["follower"] = (np.linspace(1.0, 3.1, 4), np.linspace(0.9, 2.7, 4))
     found["buffer"] = (np.linspace(0.7, 3.2, 3), np.linspace(0.7, 3.2, 3) + 6e-4)
     found["dac_shift"] = 1.37e-3 * (np.arange(64) - 32)
+    found["hold_trim"] = np.array([-20e-6, 5e-6, 0.0, 1e-6, 2e-6, 40e-6])
     return found
 
 
 def test_parameter_lines():
     lines = bench.parameter_lines(found_parameters())
     names = [line.split()[0] for line in lines]
-    assert len(names) == len(set(names)) == 2 + 2 * 4 + 1 + 2 * 3 + 64 + len(bench.SCALARS) - 1
+    assert len(names) == len(set(names)) == 2 + 2 * 4 + 1 + 2 * 3 + 64 + 6 + len(bench.SCALARS) - 1
     assert lines[0] == "pd_reset 2.97828672"
     assert "follower_points 4" in lines and "buffer_points 3" in lines
     assert "dac_shift[0] -0.04384" in lines and "dac_shift[32] 0" in lines
+    assert "hold_trim[0] -2e-05" in lines and "hold_trim[5] 4e-05" in lines
     assert "buffer_out[2] 3.2006" in lines
     assert all(len(line.split()) == 2 for line in lines)
 

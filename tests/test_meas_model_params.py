@@ -80,6 +80,49 @@ def test_code_shifts_with_a_missing_code_fail():
         params.code_shifts(sweep, np.ones_like(sweep), 64, 32)
 
 
+def bit_lines(time, edges):
+    """Bit 0 falls at the first edge, the others rise one at each later edge; 1.2 V logic, 1 ns edges."""
+    lines = []
+    for number, when in enumerate(edges):
+        rise = np.clip((time - when) / 1e-9, 0, 1) * 1.2
+        lines.append(1.2 - rise if number == 0 else rise)
+    return lines
+
+
+def test_bit_steps_per_rising_edge():
+    time = np.linspace(0, 3e-6, 30001)
+    edges = [0.8e-6, 1.2e-6, 1.6e-6]
+    # hold steps -0.4 mV as bit 0 falls, +1.0 mV and -0.2 mV as bits 1 and 2 rise, on a slow drift
+    hold = 1.0 + 1e-4 * time / 3e-6
+    for when, step in zip(edges, (-0.4e-3, 1.0e-3, -0.2e-3)):
+        hold = hold + step * (time >= when)
+    steps = params.bit_steps(time, hold, bit_lines(time, edges), 0.6)
+    assert steps == pytest.approx([0.4e-3, 1.0e-3, -0.2e-3], abs=0.02e-3)
+
+
+def test_bit_steps_in_either_order():
+    time = np.linspace(0, 3e-6, 30001)
+    first, second = bit_lines(time, [0.8e-6, 1.2e-6, 1.6e-6])[1:]
+    hold = 1.0 + 1e-3 * (time >= 1.2e-6) + 3e-3 * (time >= 1.6e-6)
+    assert params.bit_steps(time, hold, [first, second], 0.6) == pytest.approx([1e-3, 3e-3], abs=1e-5)
+    assert params.bit_steps(time, hold, [second, first], 0.6) == pytest.approx([3e-3, 1e-3], abs=1e-5)
+
+
+def test_bit_steps_fail_on_a_bit_without_one_edge():
+    time = np.linspace(0, 3e-6, 30001)
+    flat = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        params.bit_steps(time, np.ones_like(time), [flat], 0.6)
+    with pytest.raises(MeasureError):
+        params.bit_steps(time, np.ones_like(time), bit_lines(time, [0.8e-6]) + [np.full_like(time, np.nan)], 0.6)
+
+
+def test_bit_steps_need_room_round_the_edge():
+    time = np.linspace(0, 1e-6, 10001)
+    with pytest.raises(MeasureError):
+        params.bit_steps(time, np.ones_like(time), bit_lines(time, [0.9e-6]), 0.6)
+
+
 # CDS
 
 def cds_run(clamp_step, gain, input_step, sample_step):

@@ -20,7 +20,7 @@ SCALARS = {"pd_reset": 2.9, "follower_noise": 0.0, "cds_gain": 0.8, "cds_clamp_s
            "cmp_residual": 0.0, "cmp_delay": 5e-9, "cmp_noise": 0.0}
 
 
-def parameters(path, follower_slope=0.85, buffer_offset=3e-3, step=1.4e-3, **changes):
+def parameters(path, follower_slope=0.85, buffer_offset=3e-3, step=1.4e-3, hold_trim=(0.0,) * 6, **changes):
     """Straight-line tables, so that the chain's gain is the product of the three slopes."""
     values = SCALARS | changes
     pd = np.linspace(1.2, 3.0, 19)
@@ -31,6 +31,7 @@ def parameters(path, follower_slope=0.85, buffer_offset=3e-3, step=1.4e-3, **cha
     lines += [f"buffer_hold[{k}] {value:.9g}" for k, value in enumerate(hold)]
     lines += [f"buffer_out[{k}] {value + buffer_offset:.9g}" for k, value in enumerate(hold)]
     lines += [f"dac_shift[{k}] {(k - 32) * step:.9g}" for k in range(64)]
+    lines += [f"hold_trim[{k}] {value:.9g}" for k, value in enumerate(hold_trim)]
     lines += [f"{name} {value:.9g}" for name, value in values.items() if value is not None]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -78,6 +79,50 @@ def test_comparator_offset_cancels_but_its_residual_stays(model, tmp_path):
     _, residual, _ = run(model, parameters(tmp_path / "c.txt", cmp_offset=0.0, cmp_residual=2.8e-3), "+noise=0")
     assert offset["code"] == plain["code"]
     assert residual["code"] == plain["code"] + 2
+
+
+def test_hold_coupling_that_cancels_the_dac_stops_the_calibration(model, tmp_path):
+    # hold falls by exactly what each bit adds at OUT, so the comparator never sees the trim move: each
+    # run rails against the 4 mV offset, and the read is untrimmed, 2 mV above VREF.
+    cancelling = [-1.4e-3 * 2 ** k for k in range(6)]
+    _, figures, _ = run(model, parameters(tmp_path / "p.txt", hold_trim=cancelling), "+noise=0")
+    assert figures["cal_sat"] == 1 and figures["code"] == 32
+    assert figures["out_dark"] - VREF == pytest.approx(2e-3, abs=1e-6)
+
+
+def test_hold_coupling_is_gone_once_the_sample_closes_again(model, tmp_path):
+    # A kick of a tenth of a step a bit moves the trials, yet every read samples hold afresh.
+    _, plain, _ = run(model, parameters(tmp_path / "a.txt"), "+noise=0")
+    _, kicked, _ = run(model, parameters(tmp_path / "b.txt", hold_trim=(0.14e-3,) * 6), "+noise=0")
+    assert kicked["cal_sat"] == 0
+    assert abs(kicked["code"] - plain["code"]) <= 2
+    assert kicked["out_dark"] - VREF == pytest.approx(plain["out_dark"] - VREF + (kicked["code"] - plain["code"]) * 1.4e-3,
+                                                      abs=1e-6)
+
+
+def draw_lines(path, rows):
+    path.write_text("# comparator residual buffer scale bit0 to bit5\n" +
+                    "".join(" ".join(f"{value:.9g}" for value in row) + "\n" for row in rows))
+    return path
+
+
+def test_a_draw_with_dead_dac_bits_reads_untrimmed(model, tmp_path):
+    # Each bit's weight drawn to exactly minus its own: the DAC no longer moves OUT.
+    dead = [-1.4e-3 * 2 ** k for k in range(6)]
+    draws = draw_lines(tmp_path / "d.txt", [[0, 0, 0, 1.0, *[0.0] * 6], [0, 0, 0, 1.0, *dead]])
+    code, _, output = run(model, parameters(tmp_path / "p.txt"), "+mode=draws", f"+draws={draws}", "+noise=0")
+    found = re.findall(r"(?m)^draw (\d+) offset_mv (\S+) code (\d+) cal_sat (\d+)$", output)
+    assert code == 0 and len(found) == 2
+    assert abs(float(found[0][1])) <= 1.4
+    assert float(found[1][1]) == pytest.approx(2.0, abs=1e-3)
+    assert found[1][3] == "1"
+
+
+def test_a_draw_line_without_bit_weights_stops_the_model(model, tmp_path):
+    draws = tmp_path / "d.txt"
+    draws.write_text("0 0 0 1.0\n")
+    code, _, output = run(model, parameters(tmp_path / "p.txt"), "+mode=draws", f"+draws={draws}")
+    assert code != 0 or "FATAL" in output
 
 
 # BUFFER
@@ -136,20 +181,45 @@ def test_block_offsets_read_from_the_tables(tmp_path):
     assert offsets["cmp_offset"] == pytest.approx(4e-3)
 
 
+BINARY = 1.4e-3 * 2.0 ** np.arange(6)
+
+
 def test_draws_carry_the_seeds_shift_and_spread():
-    nominal = {"cmp_offset": 1e-3, "cmp_residual": 0.0, "buffer_offset": 2e-3, "step": 1.4e-3}
+    nominal = {"cmp_offset": 1e-3, "cmp_residual": 0.0, "buffer_offset": 2e-3, "step": 1.4e-3, "bits": BINARY}
     generator = np.random.default_rng(3)
+    # the seeds' bit 4 is 0.1 mV heavy on average, with 0.3 mV of spread, and bit 1 3 uV light, with 20 uV
     seeds = [{"cmp_offset": 1e-3 + value, "cmp_residual": 0.0, "buffer_offset": 5e-3 + 2 * value,
-              "step": 1.4e-3 * (1 + value)} for value in generator.normal(0, 4e-3, 200)]
+              "step": 1.4e-3 * (1 + value),
+              "bits": (1 + value) * BINARY + np.array([0, -3e-6 + 20e-6 * heavy, 0, 0, 1e-4 + 3e-4 * heavy, 0])}
+             for value, heavy in zip(generator.normal(0, 4e-3, 200), generator.normal(0, 1, 200))]
     table = records.draws(nominal, seeds, 20000, np.random.default_rng(5))
+    assert table.shape == (20000, 10)
     assert table[:, 0].std() == pytest.approx(4e-3, rel=0.15)
     assert table[:, 2].mean() == pytest.approx(3e-3, abs=1e-3)
     assert table[:, 2].std() == pytest.approx(8e-3, rel=0.15)
     assert table[:, 3].mean() == pytest.approx(1.0, abs=0.01)
+    assert table[:, 8].mean() == pytest.approx(1e-4, abs=2e-5)
+    assert table[:, 8].std() == pytest.approx(3e-4, rel=0.15)
+    assert table[:, 5].mean() == pytest.approx(-3e-6, abs=2e-6)
+    assert table[:, 5].std() == pytest.approx(20e-6, rel=0.15)
+    assert np.all(np.abs(table[:, [4, 6, 7, 9]]) < 1e-12)
+
+
+def test_bit_weights_of_a_binary_dac():
+    codes = np.arange(64)
+    weights = BINARY + np.array([0, 0, 0, 0.2e-3, 0, -0.5e-3])
+    shift = sum((((codes >> bit) & 1) - ((32 >> bit) & 1)) * weight for bit, weight in enumerate(weights))
+    assert records.bit_weights(shift) == pytest.approx(weights, abs=1e-12)
+
+
+def test_pair_differences_take_a_less_b():
+    assert records.pair_differences(np.array([1.0, 0.25, -0.5, 0.5])) == pytest.approx([0.75, -1.0])
+    with pytest.raises(records.RecordError):
+        records.pair_differences(np.array([1.0, 0.25, -0.5]))
 
 
 def test_too_few_seeds_fail():
-    nominal = {"cmp_offset": 0.0, "cmp_residual": 0.0, "buffer_offset": 0.0, "step": 1.4e-3}
+    nominal = {"cmp_offset": 0.0, "cmp_residual": 0.0, "buffer_offset": 0.0, "step": 1.4e-3, "bits": BINARY}
     with pytest.raises(records.RecordError):
         records.draws(nominal, [nominal] * 3, 10, np.random.default_rng(1))
 

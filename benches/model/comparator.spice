@@ -3,14 +3,15 @@ petal model: comparator trip points by a tracking search, swap low then swap hig
 .include ../../ip/petal_cmp.spice
 .include ../../ip/petal_lsup.spice
 
-.param vcm=1.5 t_state=1.6u
+.param vcm=1.5 t_state=3.2u
 
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
 
 * CLOCK AND SWAP FROM THE LOGIC
-vclk clk_src 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
+* strobed every other cycle of the 10 MHz clock, as petal_cal does
+vclk clk_src 0 pulse(0 {vddl} 100n 1n 1n 99n 200n)
 rclk clk_src clk_l 2k
 xw_clk clk_l 0 cparasitic c=5f
 xlclk clk_l clk clk_b vdda vddl 0 petal_lsup
@@ -20,19 +21,22 @@ xw_swap swap_l 0 cparasitic c=5f
 xlswap swap_l swap swap_b vdda vddl 0 petal_lsup
 
 * REFERENCE SIDE
-* VREF through 1 kohm onto 5 pF of cap_cmim at the pin
+* VREF through 1 kohm onto the pin's 5 pF, then through the channel's filter, 1.4 kohm of rsil into
+* 5 pF at the comparator
 vref vref_src 0 {vcm}
-rref vref_src inn 1k
-xcref inn 0 cap_cmim w=57.7u l=57.7u
+rref vref_src vref 1k
+xcpin vref 0 cap_cmim w=57.7u l=57.7u
+xrcmp vref inn 0 rsil w=1u l=200u
+xccmp inn 0 cap_cmim w=57.7u l=57.7u
 
 * SEARCH
 * track is the comparator's own input difference, OUT - VREF with swap low and its negative with
 * swap high. Each period it steps towards the trip point, the way the last decision points, by a
 * step that starts at 8 mV (1.6 mV after the swap) and halves every 1.5 periods down to 0.1 mV.
 * The first two decisions after the operating point are not followed. Both searches have settled
-* 400 ns before they end, at 1.2 us and at 2.2 us.
-.param step_last=0.1m halving=150n t_wait=200n
-brate rate 0 v=-{1/100n} * (time > {t_wait}) * max({step_last}, time < {t_state}
+* 800 ns before they end, at 2.4 us and at 4.4 us.
+.param step_last=0.1m halving=300n t_wait=400n
+brate rate 0 v=-{1/200n} * (time > {t_wait}) * max({step_last}, time < {t_state}
 + ? 8m * exp(-0.6931 * (time - {t_wait}) / {halving}) : 1.6m * exp(-0.6931 * (time - {t_state}) / {halving}))
 + * tanh((v(out) - {vddl} / 2) / 0.05)
 atrack rate track tracker
@@ -51,7 +55,7 @@ xw_out out 0 cparasitic c=10f
 xload out_l out vddl 0 sg13g2_buf_1
 
 .options method=trap
-.tran 5n 2.6u
+.tran 5n 5.2u
 
 .control
 set wr_singlescale
