@@ -180,4 +180,4 @@ drift: deps rtl layout
 	rm -rf $(BUILD)/drift
 	-$(SIGNOFF) sim signoff/drift/petal_drift.toml drift --corner tt,ss,ff --samples 8 -j $(CORES) \
 	  --out $(BUILD)/drift > $(BUILD)/drift.log 2>&1
-	$(PYTHON) doc/drift.py $(BUILD)/drift/spec/drift doc/drift.md
+	$(PYTHON) doc/drift.py $(BUILD)/drift/spec/drift doc/drift.md --plot doc/drift.png

@@ -3,7 +3,13 @@ import re
 import sys
 from pathlib import Path
 
-from reference_range import RecordError, figures
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt  # noqa: E402
+
+from reference_range import RecordError, figures, run_folders  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 105)
@@ -21,10 +27,7 @@ def column(temperature):
 def collect(runs):
     """Figures of every drift run keyed by (corner, sample or None), with a failed run as its reason."""
     table = {}
-    for folder in sorted(Path(runs).iterdir()):
-        match = FOLDER.match(folder.name)
-        if not folder.is_dir() or not match:
-            continue
+    for folder, match in run_folders(runs, FOLDER):
         key = match[1], match[2] and int(match[2])
         try:
             found = figures(folder, "command.log")
@@ -113,15 +116,41 @@ def write(table, command, target):
     return missing, reach
 
 
+def plot(table, command, target):
+    """Offset against temperature, one line a draw and one colour a corner, with the limit."""
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    for colour, corner in zip(("tab:blue", "tab:red", "tab:green"), CORNERS):
+        runs = [found for (where, _), found in sorted(table.items(), key=lambda item: (item[0][0], item[0][1] or 0))
+                if where == corner and not isinstance(found, str)]
+        for index, found in enumerate(runs):
+            axes.plot(TEMPERATURES, [found[column(temperature)] for temperature in TEMPERATURES], color=colour,
+                      marker="o", markersize=2.5, linewidth=0.8, alpha=0.8, label=corner if index == 0 else None)
+    for edge in (-LIMIT_MV, LIMIT_MV):
+        axes.axhline(edge, color="black", linestyle="--", linewidth=0.8)
+    axes.axvline(CALIBRATION, color="grey", linewidth=0.6)
+    axes.set_xlabel("die temperature (C), calibrated at 27 C")
+    axes.set_ylabel("dark offset (mV)")
+    axes.set_title(f"Offset after a start-up calibration ({command})", fontsize=8)
+    axes.legend(fontsize=7, loc="lower left")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", help="the drift bench's run folders, spec/drift")
     parser.add_argument("target")
     parser.add_argument("--command", default="make drift")
+    parser.add_argument("--plot", help="a PNG of the offsets against temperature")
     arguments = parser.parse_args()
     if not Path(arguments.runs).is_dir():
         sys.exit(f"{arguments.runs}: no such folder")
-    missing, _ = write(collect(arguments.runs), arguments.command, arguments.target)
+    table = collect(arguments.runs)
+    missing, _ = write(table, arguments.command, arguments.target)
+    if arguments.plot:
+        plot(table, arguments.command, arguments.plot)
     if missing:
         sys.exit(f"{len(missing)} runs gave no figure; see {arguments.target}")
 

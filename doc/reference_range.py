@@ -33,13 +33,18 @@ def figures(folder, name="post.log"):
     return found
 
 
+def run_folders(runs, pattern):
+    """Each run folder whose name matches pattern, with its match, in name order."""
+    for folder in sorted(Path(runs).iterdir()):
+        match = pattern.match(folder.name)
+        if folder.is_dir() and match:
+            yield folder, match
+
+
 def collect(runs):
     """Residual of every run, keyed by (corner, source in ohm, sample or None), with missing runs as text."""
     table = {}
-    for folder in sorted(Path(runs).iterdir()):
-        match = FOLDER.match(folder.name)
-        if not folder.is_dir() or not match:
-            continue
+    for folder, match in run_folders(runs, FOLDER):
         seed = SAMPLE.search(folder.name)
         corner, source, sample = match[1], float(match[2]), seed and int(seed[1])
         try:

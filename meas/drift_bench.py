@@ -1,11 +1,9 @@
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 from meas.channel import final_code, holds_after_calibration
-from meas.model_bench import ROOT, BenchError, Runner, assemble, link_logic
+from meas.model_bench import ROOT, BenchError, Runner, assemble, link_logic, run_command
 from meas.wave import MeasureError, column, load, report, run_folder, window_mean
 
 DECK = ROOT / "benches" / "drift.spice"
@@ -83,8 +81,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, MeasureError, OSError, KeyError, ValueError, subprocess.SubprocessError) as error:
-        print(f"drift bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "drift bench")

@@ -400,9 +400,15 @@ def main():
                         speedup=runner.seconds["channel"] / model_seconds, channel_cpu_s=runner.seconds["channel"])
     report(**figures)
 
-if __name__ == "__main__":
+
+def run_command(entry, name):
+    """Runs a command bench's main, and exits non-zero with one line on what stopped it."""
     try:
-        main()
+        entry()
     except (BenchError, MeasureError, OSError, KeyError, ValueError, subprocess.SubprocessError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run_command(main, "model bench")

@@ -68,3 +68,14 @@ def test_write_lists_missing_runs(tmp_path):
     assert "| tt | no mismatch | 33 | +0.10 | -0.50 | +0.10 | +0.90 | +0.010 |" in text
     assert len(missing) == 3 * 9 - 1
     assert reach == (-40, 105)
+
+
+def test_plot_writes_a_small_png(tmp_path):
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    run(runs, "tt", (0.1, -0.5, 0.1, 0.9))
+    run(runs, "ff_sample_1", (0.3, 1.5, 0.3, -1.0))
+    target = tmp_path / "drift.png"
+    drift.plot(drift.collect(runs), "make drift", target)
+    assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert target.stat().st_size < 80_000
