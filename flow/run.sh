@@ -30,15 +30,18 @@ step() {
   "$@" > "$log" 2>&1 || { tail -n 20 "$log" >&2; fail "$(basename "$log" .log) failed, see $log"; }
 }
 
-# The last number after a key in a log, or a failure.
+# The last number after a key in a log ("figure key value" or "key = value"), or a failure.
 read_figure() {
   local value
-  value=$(awk -v key="$2" '$1 == "figure" && $2 == key { value = $3 } END { print value }' "$1")
+  value=$(awk -v key="$2" '
+    $1 == "figure" && $2 == key { value = $3 }
+    $1 == key && $2 == "=" { value = $3 }
+    END { print value }' "$1")
   [[ $value =~ ^-?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "no $2 in $1"
   echo "$value"
 }
 
-rm -rf "$run/orfs" "$run/gate" "$run/drc" "$run"/sta_*.log
+rm -rf "$run/orfs" "$run/gate" "$run/drc" "$run/cold" "$run"/sta_*.log "$run/cold.log"
 mkdir -p "$run/gate" "$run/drc"
 cd "$run"
 
@@ -108,6 +111,10 @@ antennas=$(sed -nE 's/.*Found ([0-9]+) net violations.*/\1/p' "$run/sta_typ.log"
 routing=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])' \
   "$logs/5_2_route.json") || fail "no routing violations in $logs/5_2_route.json"
 
+# SLOW AND COLD CORNER AT TRANSISTOR LEVEL
+# The kit has no Liberty at 1.08 V and -40 C, so the routed cells run in ngspice at ss against the RTL.
+step "$run/cold.log" env PYTHONPATH="$root" python3 -m meas.cold_logic "$results" "$run/cold"
+
 wait "$drc_job" || fail "the kit's DRC did not run to its end, see $run/drc"
 [[ -s $run/drc/main.lyrdb && -s $run/drc/maximal.lyrdb ]] || fail "the kit's DRC wrote no report, see $run/drc"
 drc_count=$(cat "$run/drc/main.lyrdb" "$run/drc/maximal.lyrdb" | grep -c "<item>" || true)
@@ -119,6 +126,10 @@ setup_fast=$(read_figure "$run/sta_fast.log" setup)
 hold_fast=$(read_figure "$run/sta_fast.log" hold)
 cells=$(read_figure "$run/sta_typ.log" cells)
 area=$(read_figure "$run/sta_typ.log" area)
+cold_mismatches=$(read_figure "$run/cold.log" cold_mismatches)
+cold_latest=$(read_figure "$run/cold.log" cold_latest_ns)
+cold_tree=$(read_figure "$run/cold.log" cold_tree_ns)
+cold_cpu=$(read_figure "$run/cold.log" cold_cpu_s)
 lesser() { awk -v a="$1" -v b="$2" 'BEGIN { print (a < b) ? a : b }'; }
 
 echo "slack_slow_ns = $(lesser "$setup_slow" "$hold_slow")"
@@ -128,12 +139,18 @@ echo "power_uw = $(awk -v watts="$power_w" 'BEGIN { printf "%.3f", watts * 1e6 }
 echo "cells = $cells"
 echo "area_um2 = $area"
 echo "gate_failures = $gate_failures"
+echo "cold_mismatches = $cold_mismatches"
+echo "cold_latest_ns = $cold_latest"
+echo "cold_tree_ns = $cold_tree"
+echo "cold_cpu_s = $cold_cpu"
 
 {
   echo "slow: setup $setup_slow ns, hold $hold_slow ns"
   echo "fast: setup $setup_fast ns, hold $hold_fast ns"
   echo "violations: routing $routing, antenna nets $antennas, kit DRC $drc_count"
   echo "activity: $scope in $run/gate/dump.vcd"
+  echo "ss, 1.08 V, -40 C: $cold_mismatches mismatches, latest output edge $cold_latest ns, tree $cold_tree ns"
+  grep -E "^(latest output edge|[0-9]+ cells)" "$run/cold.log" || true
   times
 } > "$run/summary.txt"
 
