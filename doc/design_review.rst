@@ -269,6 +269,15 @@ README's results unless a line says otherwise.
      - The decks take sg13g2_buf_1 from signoff, which extracts it from the kit's layout, and the
        layout pictures need PDK_ROOT.
      - every bench through a kit buffer
+   * - 26
+     - The logic's slow and cold corner (ss, 1.08 V, -40 C) stood in signoff/pending for want of a
+       Liberty, with no check of the project's own beside it.
+     - moderate
+     - The flow bench runs the routed petal_cal as the kit's transistor netlists with its routed
+       wire capacitance at that corner, at a 95 ns clock with the SDC's input arrivals, against
+       the RTL on the same pattern. 0 mismatches over 66 edges, latest output edge 7.48 ns.
+     - logic_cold_slow, logic_cold_slow_output; tests/test_gate_spice.py,
+       tests/test_cold_logic.py
    * - 27
      - The settle, noise, trim and loop decks reached their operating point through ngspice's
        transient fallback, and the bias has a zero-current state.

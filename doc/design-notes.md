@@ -387,7 +387,75 @@ at 62.5 ns). No row of CI runs that combination.
 - **Flow.** The kit's cell models need `sg13g2_udp.v` for their primitives. The stock platform's
   track pitches are swapped against the tech LEF (Metal1 runs at 0.42 um, Metal2 at 0.48 um), so the
   flow makes its own tracks. The kit has no Liberty at 1.08 V and -40 C, so the slow corner is timed
-  at 1.08 V and 125 C and the fast one at 1.32 V and -40 C; this stays listed in signoff/pending.
+  at 1.08 V and 125 C and the fast one at 1.32 V and -40 C; this stays listed in signoff/pending,
+  with the transistor-level run below beside it.
+
+## Logic at the slow and cold corner
+
+The kit's sg13g2_stdcell has no Liberty at 1.08 V and -40 C, so the flow bench checks that corner
+itself, on transistors. `meas/gate_spice.py` writes the routed netlist (`6_final.v`) as one
+subcircuit of the kit's standard-cell transistor netlists. Each net gets the capacitance that
+`6_final.spef` gives it: its capacitance to ground lumped on the net, and every coupling capacitor
+kept between its two nets. The wire resistance is left out, because a net's segments add up to
+617 ohm at most against a few fF. The flow's Verilog holds no filler, tap or decap cells, and any
+that appeared would be left out and named, since the run's supply is ideal.
+
+`meas/cold_logic.py` reads the port budgets from `flow/petal_cal.sdc` and plays one pattern into
+the transistor netlist (ngspice, ss, vddl 1.08 V, -40 C) and into the RTL (Icarus,
+`tests/logic/petal_cal_pattern_tb.sv`):
+
+| part | edges | cmp | result |
+|---|---|---|---|
+| reset, calibration | 0 to 29 | high in run A and low in run B, as with OUT above VREF throughout | code 0, cal_sat |
+| read pass | 29 to 31 | | rd_clamp, then rd_sample, through |
+| reset, calibration | 32 to 63 | runs to codes 36 and 31 | code 34 |
+| read pass | 63 to 65 | | rd_clamp, then rd_sample, through |
+
+The clock runs at 95 ns, the SDC's 100 ns shortened by its 5% late derate. The SDC counts input
+arrivals from the flops' mean clock arrival, while the run counts from the clk pin, so every input
+comes 2 ns later than its budget: cmp 47 ns after the edge that raised cmpclk, rd_clamp and
+rd_sample 7 ns after an edge. The run fails if the clock tree's mean latency exceeds those 2 ns.
+Every input is driven through the SDC's driving cell (sg13g2_buf_2), and every output carries its
+20 fF load. The twelve outputs are read at vddl/2 0.5 ns before each of the 66 edges and compared
+with the RTL's at the same times. The latest output edge is counted from the clk pin's edge, in
+cycles where rst_n stays high. On the RTL the check also confirms that the pattern reaches both
+codes and moves every output both ways, so a pattern that slips off the sequencer fails.
+
+- **ngspice's default solver took 0.2 s a factorisation.** With SPARSE 1.3 the 7,425 equations
+  spent 99 of 123 s in factorisation over a 5 ns trial. With KLU (`.options klu`) the same trial
+  took 4.9 s.
+- **Trapezoidal integration stopped at the ninth clock edge** with 'timestep too small' at 856 ns,
+  on the clk driver's inner node. Gear integration reached 5.4 us and stopped there the same way.
+  With `rshunt=1e12` as well, as in the project's own decks, the whole pattern runs. The
+  operating point still warns of a singular matrix at a PSP noise node, which gmin stepping passes.
+- **The kit's cell netlists put the output pin first** (`sg13g2_inv_1 Y A VDD VSS`). A first
+  inverter chain wired in the Liberty's pin order did not switch. The converter takes every pin
+  order from the kit's `.subckt` lines, and its test holds it to a small netlist with known lines.
+- **Without psp103_nqs the kit's rf models are dropped with a warning** ('Unknown model type
+  pspnqs103va'). The run loads psp103 and psp103_nqs, and fails on any 'Model issue' warning.
+- **The converter stopped on the SPEF's coupling capacitors.** Each is listed under both of its
+  nets, with either net's node first. The converter now finds its own net among the two nodes,
+  keeps each capacitor once, and fails unless both nets list it alike and each net's capacitors
+  add up to its total.
+- **The first pattern missed the sequencer by one edge.** It counted the strobes from the third
+  edge after the release in place of the second, so the RTL ended at code 32 and not at 0. The
+  check on the RTL caught it.
+- **CPU time.** With a maximum step of 0.5 ns the first run took 2,216 time points for 856 ns.
+  Near the edges the switching sets the step anyway, so the maximum step is now 20 ns. Each cycle
+  still takes about 88 time points, most of them within a nanosecond of either clock edge, at about
+  85 ms each, so the 66 edges take 452 CPU s and the flow bench 613 CPU s in all (168 s before).
+  One calibration whose run A ends near mid-scale and whose run B saturates would halve this.
+
+The figures below are from one run of the flow bench, `signoff sim signoff/petal.toml flow --out
+build/sim_flow`, on the routed netlist with its extracted wire capacitance. For the datasheet:
+
+> At ss, 1.08 V and -40 C, a corner for which the kit has no Liberty, the routed petal_cal was
+> simulated from the kit's transistor netlists with its routed wire capacitance, through two
+> calibrations (a saturated one to code 0 and one to code 34) and two read passes, at a 95 ns
+> clock with cmp arriving 47 ns after the strobing edge. Every output matched the RTL before every
+> clock edge. The registered outputs crossed vddl/2 within 1.07 ns of the clock pin's edge, and
+> clamp and sample, which follow rd_clamp and rd_sample once calibrated, within 7.48 ns, with those
+> inputs arriving 7 ns after the edge. The outputs are due 90 ns after the edge.
 
 ## Open points
 
