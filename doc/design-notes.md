@@ -429,7 +429,7 @@ codes and moves every output both ways, so a pattern that slips off the sequence
   With `rshunt=1e12` as well, as in the project's own decks, the whole pattern runs. The
   operating point still warns of a singular matrix at a PSP noise node, which gmin stepping passes.
 - **The kit's cell netlists put the output pin first** (`sg13g2_inv_1 Y A VDD VSS`). A first
-  inverter chain wired in the Liberty's pin order did not switch. The converter takes every pin
+  inverter chain, wired input first, did not switch. The converter takes every pin
   order from the kit's `.subckt` lines, and its test holds it to a small netlist with known lines.
 - **Without psp103_nqs the kit's rf models are dropped with a warning** ('Unknown model type
   pspnqs103va'). The run loads psp103 and psp103_nqs, and fails on any 'Model issue' warning.
@@ -443,11 +443,16 @@ codes and moves every output both ways, so a pattern that slips off the sequence
 - **CPU time.** With a maximum step of 0.5 ns the first run took 2,216 time points for 856 ns.
   Near the edges the switching sets the step anyway, so the maximum step is now 20 ns. Each cycle
   still takes about 88 time points, most of them within a nanosecond of either clock edge, at about
-  85 ms each, so the 66 edges take 452 CPU s and the flow bench 613 CPU s in all (168 s before).
-  One calibration whose run A ends near mid-scale and whose run B saturates would halve this.
+  85 ms each, so the 66 edges took 452 and 390 CPU s in two runs, and the whole flow bench 613 and
+  538 CPU s against 168 s before (`/usr/bin/time` on `signoff sim`). One calibration whose run A
+  ends near mid-scale and whose run B saturates would halve this.
 
-The figures below are from one run of the flow bench, `signoff sim signoff/petal.toml flow --out
-build/sim_flow`, on the routed netlist with its extracted wire capacitance. For the datasheet:
+A copy of the check with cmp landing 0.3 ns before the edge that reads it, over one calibration,
+gave 41 outputs unlike the RTL's, so a decision that misses its edge shows as mismatches.
+
+The figures below are from the flow bench on the tree of e5a4363, `signoff sim signoff/petal.toml
+flow --out build/sim_flow`, on the routed netlist with its extracted wire capacitance. For the
+datasheet:
 
 > At ss, 1.08 V and -40 C, a corner for which the kit has no Liberty, the routed petal_cal was
 > simulated from the kit's transistor netlists with its routed wire capacitance, through two
