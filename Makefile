@@ -96,6 +96,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
 	cd $(BUILD)/layout/$* && $(MAGIC) $(CURDIR)/$< < /dev/null > magic.log 2>&1 || { rm -f $(CURDIR)/$@; tail -30 magic.log; exit 1; }
 	test -s $@ || { tail -30 $(BUILD)/layout/$*/magic.log; exit 1; }
 
+# The channel's macro places the blocks from their GDS and writes its LEF beside its own.
+$(BUILD)/layout/petal_channel.gds: $(filter-out $(BUILD)/layout/petal_channel.gds,$(DRAWN))
+
 # Benches simulate Magic's extraction with the parallel fingers and the series resistor segments of
 # each device merged and every capacitor kept, which halves the channel's simulation time. With
 # merged set empty, signoff extract writes Magic's own netlist.

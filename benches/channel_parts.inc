@@ -10,7 +10,11 @@
 .include ../ip/petal_lsup.spice
 .include ../ip/petal_bias.spice
 
-xchannel pd row_rst_n row_sel vref clamp sample swap cmpclk t0 t1 t2 t3 t4 t5 cmp out vdda vddl 0 petal_channel
+xchannel pd col row_rst_n row_sel vref clamp sample swap cmpclk t0 t1 t2 t3 t4 t5 cmp out vdda vddl 0 petal_channel
+
+* The array's column wire, estimated for a full-height column. The macro holds only its own stub
+* of col.
+xwirecol col 0 cparasitic c=2p
 xload1 out 0 cap_cmim w=25.82u l=25.82u
 xload2 out 0 cap_cmim w=25.82u l=25.82u
 xload3 out 0 cap_cmim w=25.82u l=25.82u

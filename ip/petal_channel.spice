@@ -1,4 +1,4 @@
-.subckt petal_channel pd row_rst_n row_sel vref clamp sample swap cmpclk t0 t1 t2 t3 t4 t5 cmp out
+.subckt petal_channel pd col row_rst_n row_sel vref clamp sample swap cmpclk t0 t1 t2 t3 t4 t5 cmp out
 + vdda vddl vss
 * SIGNAL PATH
 xpixel pd col row_rst_n row_sel vrst vdda vss petal_pixel
@@ -45,7 +45,4 @@ xcref2 vref vss cap_cmim w=25.82u l=25.82u
 xcref3 vref vss cap_cmim w=25.82u l=25.82u
 xcref4 vref vss cap_cmim w=25.82u l=25.82u
 xcref5 vref vss cap_cmim w=25.82u l=25.82u
-
-* column wire, estimated for a full-height column
-xwirecol col vss cparasitic c=2p
 .ends petal_channel
