@@ -104,7 +104,11 @@ $(BUILD)/layout/petal_channel.gds: $(filter-out $(BUILD)/layout/petal_channel.gd
 # merged set empty, signoff extract writes Magic's own netlist.
 $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds ip/%.spice signoff/%.toml layout/merge_extracted.py
 	$(SIGNOFF) extract signoff/$*.toml $* -D merged= --to $(BUILD)/extracted/magic --out $(BUILD)/signoff/$*_extract > /dev/null
-	$(PYTHON) layout/merge_extracted.py $(BUILD)/extracted/magic/$*.spice $@
+	$(PYTHON) layout/merge_extracted.py $(MERGE_$*) $(BUILD)/extracted/magic/$*.spice $@
+
+# The comparator's reference filter is five straight segments joined by metal, as its schematic's
+# one 200 um rsil allows; merged into the kit's bent form it would read 4% long.
+MERGE_petal_channel := --shortest 6
 
 # PYTHON PACKAGES
 deps: $(BUILD)/.deps

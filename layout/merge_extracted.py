@@ -141,11 +141,11 @@ def sections(segments, longest):
     return cuts + [len(segments)]
 
 
-def merge_series(netlist, longest):
-    """Each chain in pieces of at most longest segments; returns each removed node's share at either end."""
+def merge_series(netlist, longest, shortest=2):
+    """Each chain of shortest segments or more in pieces of at most longest; returns each removed node's share at either end."""
     shares, merged, replaced = {}, {}, set()
     for members, nodes in chains(netlist):
-        if len(members) == 1:
+        if len(members) < max(shortest, 2):
             continue
         segments = [int(value(netlist.devices[i]["parameters"].get("b", "0"))) + 1 for i in members]
         cuts = sections(segments, longest)
@@ -231,12 +231,12 @@ def move_capacitors(netlist, shares):
     return before, after
 
 
-def merge(text, longest=LONGEST):
+def merge(text, longest=LONGEST, shortest=2):
     if longest < 1:
         raise NetlistError("a piece needs at least one segment")
     netlist = Netlist(text)
     devices_before, capacitors_before = len(netlist.devices), len(netlist.capacitors)
-    shares = merge_series(netlist, longest)
+    shares = merge_series(netlist, longest, shortest)
     merge_parallel(netlist)
     farads_before, farads_after = move_capacitors(netlist, shares)
 
@@ -261,9 +261,10 @@ def main():
     parser.add_argument("extracted", type=Path)
     parser.add_argument("merged", type=Path)
     parser.add_argument("--longest", type=int, default=LONGEST, help="most segments in one merged resistor")
+    parser.add_argument("--shortest", type=int, default=2, help="fewest segments in a chain that is merged")
     arguments = parser.parse_args()
     try:
-        text, summary = merge(arguments.extracted.read_text(), arguments.longest)
+        text, summary = merge(arguments.extracted.read_text(), arguments.longest, arguments.shortest)
     except (OSError, NetlistError) as error:
         sys.exit(f"{arguments.extracted}: {error}")
     arguments.merged.parent.mkdir(parents=True, exist_ok=True)

@@ -125,3 +125,17 @@ def test_command_writes_the_merged_netlist(tmp_path):
                             capture_output=True, text=True, check=True)
     assert "cell: 6 devices to 3" in result.stdout
     assert "rsil l=100u w=1u b=2" in (tmp_path / "out" / "cell.spice").read_text()
+
+
+def test_short_chain_stays_as_drawn():
+    text, summary = merge_extracted.merge(CHAIN, shortest=4)
+    devices, capacitors, _ = parse(text)
+    assert [devices[name]["nodes"][:2] for name in ("X0", "X1", "X2")] == [["a", "n1"], ["n2", "n1"], ["n2", "b"]]
+    assert all("b" not in devices[name]["parameters"] for name in ("X0", "X1", "X2"))
+    assert capacitors[("n1", "vss")] == pytest.approx(3e-15)
+    assert capacitors[("g", "n2")] == pytest.approx(6e-15)
+    assert "13 of 13 fF kept" in summary
+
+    # one segment more and the same chain merges
+    devices, _, _ = parse(merge_extracted.merge(CHAIN, shortest=3)[0])
+    assert devices["X0"]["parameters"]["b"] == "2" and "X1" not in devices
