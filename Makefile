@@ -9,7 +9,7 @@ MODEL := model/petal_channel.sv
 MODEL_PARAMS := model/params/tt.txt
 
 .PHONY: rtl model model-params model-records datasheet logic-test deps layout run test forced-offset crossings ripple-phases \
-        reference-range
+        reference-range wire-loads
 
 PYTHON  := python3
 SIGNOFF := signoff
@@ -109,6 +109,12 @@ $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds ip/%.spice signoff/%.to
 # The comparator's reference filter is five straight segments joined by metal, as its schematic's
 # one 200 um rsil allows; merged into the kit's bent form it would read 4% long.
 MERGE_petal_channel := --shortest 6
+
+# WIRE LOADS OF THE CHANNEL'S TOP-LEVEL NETS
+# From the drawn macro's extraction, less its blocks' own, into ip/petal_channel.spice.
+wire-loads: layout
+	$(PYTHON) layout/wire_loads.py $(BUILD)/extracted/magic/petal_channel.spice ip/petal_channel.spice \
+	  --blocks $(BUILD)/extracted/magic --write "make layout at $$(git rev-parse --short HEAD)"
 
 # PYTHON PACKAGES
 deps: $(BUILD)/.deps

@@ -1,5 +1,6 @@
 * The channel, its blocks and the next stage's 5 pF on out.
 .include ../ip/petal_channel.spice
+.include ../ip/petal_wire.spice
 .include ../ip/petal_pixel.spice
 .include ../ip/petal_sink.spice
 .include ../ip/petal_lsf.spice

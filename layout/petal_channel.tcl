@@ -29,6 +29,12 @@ proc at {name lx ly} {
     }
 }
 
+# vertical wire that ends exactly at y1 and y2, for pins on an edge
+proc vline {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
+}
+
 # Manhattan wire through the points x1 y1 x2 y2 ...
 proc path {layer width args} {
     foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
@@ -103,7 +109,7 @@ hwire metal2 $vddl_row 294.0 538.84 0.6
 hwire metal3 $vdda_row $row_x1 532.0 0.6
 up 532.0 $vdda_row 3 5
 hwire metal5 $vdda_row 532.0 564.0 1.0
-vwire metal2 294.0 0.0 $vddl_row 0.3
+vline metal2 294.0 0.0 $vddl_row 0.3
 pin vddl metal2 293.85 0.0 294.15 0.4
 
 set i 0
@@ -117,7 +123,7 @@ foreach name $shifters {
 
     # input from the bottom edge
     set xin [expr {$x - 1.6}]
-    vwire metal3 $xin 0.0 [expr {$y + 3.0}] 0.3
+    vline metal3 $xin 0.0 [expr {$y + 3.0}] 0.3
     up $xin [expr {$y + 3.0}] 1 3
     hwire metal1 [expr {$y + 3.0}] $xin $x 0.3
     pin $name metal3 [expr {$xin - 0.15}] 0.0 [expr {$xin + 0.15}] 0.4
@@ -190,7 +196,7 @@ lassign [at cmp -32.14 -4.6] x2
 hwire metal2 $y_out $x1 $x2 0.3
 set out_x 468.0
 via via2 $out_x $y_out 0.1
-vwire metal3 $out_x $y_out $top_y 0.4
+vline metal3 $out_x $y_out $top_y 0.4
 pin out metal3 [expr {$out_x - 0.2}] [expr {$top_y - 0.4}] [expr {$out_x + 0.2}] $top_y
 
 # decision, on Metal2 from its Metal1 strip to a leg down to the bottom edge
@@ -199,7 +205,7 @@ via via1 $x $y
 set cmp_x 553.0
 hwire metal2 $y [expr {$x - 0.15}] [expr {$cmp_x + 0.1}] 0.3
 via via2 $cmp_x $y
-vwire metal3 $cmp_x 0.0 $y 0.3
+vline metal3 $cmp_x 0.0 [expr {$y + 0.15}] 0.3
 pin cmp metal3 [expr {$cmp_x - 0.15}] 0.0 [expr {$cmp_x + 0.15}] 0.4
 
 # supplies: vddl down to the row's strap, vss out to the east trunk, vdda up to its strap
@@ -259,24 +265,34 @@ foreach {net track_y west_x} {vref 361.0 205.0 vrst 360.0 54.865 vbpc 359.0 70.0
     set west($net) [list $west_x $track_y]
 }
 
-# buffer pins on its left edge, at the strips' own heights
+# Lines that go on down the channel step apart to a 3 um pitch first, to keep their coupling low.
+foreach {net lane_x jog_y} {vbdac 379.0 348.0 vbpc 382.0 347.0 vbp 385.0 346.0 vbnc 388.0 345.0 vbn 392.0 344.0} {
+    vwire metal3 $strip($net) $jog_y $strip_y 0.4
+    via via3 $strip($net) $jog_y 0.1
+    hwire metal4 $jog_y $lane_x $strip($net) 0.4
+    via via3 $lane_x $jog_y 0.1
+    set lane($net) $lane_x
+    set lane_top($net) $jog_y
+}
+
+# buffer pins on its left edge
 foreach net {vbn vbnc vbpc vbp} ly {-7.62 33.02 38.28 62.32} {
     lassign [at buf -27.15 $ly] x y
-    vwire metal3 $strip($net) $y $strip_y 0.4
-    via via2 $strip($net) $y 0.1
-    hwire metal2 $y $strip($net) $x 0.3
+    vwire metal3 $lane($net) $y $lane_top($net) 0.4
+    via via2 $lane($net) $y 0.1
+    hwire metal2 $y $lane($net) $x 0.3
 }
 
 # DAC: vbnc along its lower edge, vbdac on its left edge
 lassign [at tdac -1.0 -8.3] x y
-vwire metal3 $strip(vbnc) $y $strip_y 0.4
-via via2 $strip(vbnc) $y 0.1
-hwire metal2 $y $strip(vbnc) $x 0.3
+vwire metal3 $lane(vbnc) $y $lane_top(vbnc) 0.4
+via via2 $lane(vbnc) $y 0.1
+hwire metal2 $y $lane(vbnc) $x 0.3
 lassign [at tdac -3.15 18.84] x y
 set vbdac_y [expr {$y + 2.66}]
-vwire metal3 $strip(vbdac) $vbdac_y $strip_y 0.4
-via via2 $strip(vbdac) $vbdac_y 0.1
-path metal2 0.3 $strip(vbdac) $vbdac_y $x $vbdac_y $x $y
+vwire metal3 $lane(vbdac) $vbdac_y $lane_top(vbdac) 0.4
+via via2 $lane(vbdac) $vbdac_y 0.1
+path metal2 0.3 $lane(vbdac) $vbdac_y $x $vbdac_y $x $y
 
 # trim_a and trim_b: from the DAC's left end up to the buffer on two equal Metal3 lines
 foreach net {trim_a trim_b} dac_y {-10.4 -10.95} dac_x {-2.3 -1.3} buf_y {54.3 55.3} {
@@ -328,7 +344,7 @@ lassign [at pixel 0.0 -0.95] x y
 set y_col [expr {$y - 2.05}]
 path metal2 0.3 $x [expr {$y + 0.1}] $x $y_col [expr {$col_x + 0.15}] $y_col
 via via2 $col_x $y_col 0.1
-vwire metal3 $col_x 380.0 $top_y 0.3
+vline metal3 $col_x 380.0 $top_y 0.3
 pin col metal3 [expr {$col_x - 0.15}] [expr {$top_y - 0.4}] [expr {$col_x + 0.15}] $top_y
 
 # lsf: from petal_lsf's output down to petal_cds's input bar
@@ -354,13 +370,13 @@ vwire metal3 $x [lindex $west(vrst) 1] $y 0.3
 # pixel pins on the top edge
 lassign [at pixel 2.5 1.55] x y
 via via2 $x $y 0.1
-vwire metal3 $x $y $top_y 0.3
+vline metal3 $x $y $top_y 0.3
 pin pd metal3 [expr {$x - 0.15}] [expr {$top_y - 0.4}] [expr {$x + 0.15}] $top_y
 foreach {name lx ly width} {row_sel 0.0 4.35 0.3 row_rst_n 4.45 2.3 0.26} {
     lassign [at pixel $lx $ly] x y
     vwire metal1 $x $y [expr {$y + 1.2}] $width
     up $x [expr {$y + 1.0}] 1 3
-    vwire metal3 $x [expr {$y + 1.0}] $top_y 0.3
+    vline metal3 $x [expr {$y + 1.0}] $top_y 0.3
     pin $name metal3 [expr {$x - 0.15}] [expr {$top_y - 0.4}] [expr {$x + 0.15}] $top_y
 }
 
@@ -416,7 +432,7 @@ vwire metal3 $strip(vref) $vref_y $strip_y 0.4
 via via3 $strip(vref) $vref_y 0.1
 hwire metal4 $vref_y $strip(vref) $filter_in_x 0.4
 via via3 $vref_pin_x $vref_y 0.1
-vwire metal3 $vref_pin_x $vref_y $top_y 0.4
+vline metal3 $vref_pin_x $vref_y $top_y 0.4
 pin vref metal3 [expr {$vref_pin_x - 0.2}] [expr {$top_y - 0.4}] [expr {$vref_pin_x + 0.2}] $top_y
 
 # COMPARATOR REFERENCE FILTER

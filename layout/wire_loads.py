@@ -7,8 +7,9 @@ from pathlib import Path
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 SUPPLIES = ("vss", "vdda", "vddl")
 # Outputs of the up-shifters and the logic's own pins: every edge of theirs reaches what they couple to.
-SWITCHING = re.compile(r"(b[0-5](_b)?|(clamp|sample|swap|clk)_hb?|clamp|sample|swap|cmpclk|t[0-5]|cmp)$")
+SWITCHING = re.compile(r"(b[0-5](_b)?|(clamp|sample|swap|clk)_hb?|clamp|sample|swap|cmpclk|t[0-5]|cmp|row_rst_n|row_sel)$")
 INSIDE = "(inside)"
+SECTION = "* WIRE LOADS"
 
 
 class WireError(Exception):
@@ -63,6 +64,14 @@ def capacitors(text, name):
     return pairs
 
 
+def block(text, cell):
+    """A block's ports and its own capacitance."""
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise WireError(f"no .subckt {cell}")
+    return {"ports": cells[cell][0], "capacitors": capacitors(text, cell)}
+
+
 def instances(schematic, top):
     """Each block instance of the top cell: (name, cell, {block port: top net}), and the top's nets."""
     cells = subcircuits(schematic)
@@ -73,7 +82,7 @@ def instances(schematic, top):
     for words in body:
         positional = [word for word in words if "=" not in word]
         nets.update(positional[1:-1])
-        if words[0][0].lower() == "x" and positional[-1].startswith("petal_"):
+        if words[0][0].lower() == "x" and positional[-1].startswith("petal_") and positional[-1] != "petal_wire":
             found.append((words[0], positional[-1], positional[1:-1]))
     return found, nets
 
@@ -129,6 +138,24 @@ def spice(grounded, coupled, floor):
     return out
 
 
+def rewrite(schematic, top, body, build):
+    """The schematic with its wire-load section, from SECTION to the top cell's .ends, made anew."""
+    head = [SECTION,
+            f"* Estimated from the drawn macro's extraction ({build}) by layout/wire_loads.py: the",
+            "* macro's capacitance less what each block's own extraction holds. Couplings to a switching",
+            "* line stay couplings, the rest goes to vss. For LVS petal_wire is empty, since the drawn",
+            "* macro holds the wires themselves."]
+    text = schematic.rstrip("\n").split("\n")
+    ends = [i for i, line in enumerate(text) if line.strip().lower() == f".ends {top}".lower()]
+    if len(ends) != 1:
+        raise WireError(f"the schematic needs exactly one '.ends {top}'")
+    starts = [i for i, line in enumerate(text) if line.strip() == SECTION]
+    start = starts[0] if starts else ends[0]
+    while start > 0 and not text[start - 1].strip():
+        start -= 1
+    return "\n".join(text[:start] + [""] + head + body + text[ends[0]:]) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description="Wire loads of a macro's top-level nets from its extraction, "
                                                  "less what its blocks' own extractions hold.")
@@ -140,25 +167,29 @@ def main():
     parser.add_argument("--switching-floor", type=float, default=1e-15,
                         help="smallest coupling kept between two switching lines, in F")
     parser.add_argument("--ground-floor", type=float, default=0.1e-15, help="smallest load to vss written, in F")
+    parser.add_argument("--write", metavar="BUILD", help="rewrite the schematic's wire-load section, naming the build "
+                                                         "that the extraction came from")
     arguments = parser.parse_args()
     try:
         placed, nets = instances(arguments.schematic.read_text(), arguments.top)
-        blocks = {}
-        for _, cell, _ in placed:
-            if cell not in blocks:
-                text = (arguments.blocks / f"{cell}.spice").read_text()
-                blocks[cell] = {"ports": subcircuits(text)[cell][0] if cell in subcircuits(text) else [],
-                                "capacitors": capacitors(text, cell)}
-                if not blocks[cell]["ports"]:
-                    raise WireError(f"{cell}.spice has no .subckt {cell}")
+        blocks = {cell: block((arguments.blocks / f"{cell}.spice").read_text(), cell) for _, cell, _ in placed}
         wiring = top_wiring(capacitors(arguments.macro.read_text(), arguments.top), blocks, placed, nets)
     except (OSError, WireError) as error:
         sys.exit(f"wire_loads: {error}")
     grounded, coupled = loads(wiring, arguments.coupling_floor, arguments.switching_floor)
+    body = spice(grounded, coupled, arguments.ground_floor)
     for net in sorted(grounded):
-        print(f"* {net}: {grounded[net] * 1e15:.2f} fF to vss, {wiring.get(tuple(sorted((net, INSIDE))), 0) * 1e15:.2f} of it "
+        print(f"{net}: {grounded[net] * 1e15:.2f} fF to vss, {wiring.get(tuple(sorted((net, INSIDE))), 0) * 1e15:.2f} of it "
               "into blocks")
-    print("\n".join(spice(grounded, coupled, arguments.ground_floor)))
+    if arguments.write:
+        try:
+            text = rewrite(arguments.schematic.read_text(), arguments.top, body, arguments.write)
+        except WireError as error:
+            sys.exit(f"wire_loads: {error}")
+        arguments.schematic.write_text(text)
+        print(f"wrote {len(body)} wire loads into {arguments.schematic}")
+    else:
+        print("\n".join(body))
 
 
 if __name__ == "__main__":
