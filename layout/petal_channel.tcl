@@ -69,7 +69,7 @@ set top_y 535.0
 # their outputs above. The bias sits on top, mirrored, so that its pins at its lower right
 # corner face the channel between petal_cds and petal_buf. petal_buf is upside down, so that hold
 # reaches its input from above and the trim lines from below, and the two never cross.
-block pixel petal_pixel 50.0 410.0
+block pixel petal_pixel 50.0 515.0
 block sink petal_sink 50.0 390.0
 block lsf petal_lsf 40.0 370.0
 block cds petal_cds 240.0 216.0
@@ -256,7 +256,7 @@ foreach net {vref vrst vbdac vbpc vbp vbnc vbn vdda vss} lx {7.4 6.6 5.8 5.0 4.2
     set strip($net) [lindex [at bias $lx 0] 0]
 }
 set strip_y [lindex [at bias 0 -112.25] 1]
-foreach {net track_y west_x} {vref 361.0 205.0 vrst 360.0 54.865 vbpc 359.0 70.0 vbp 358.0 30.0 vbnc 357.0 55.84 vbn 356.0 50.0} {
+foreach {net track_y west_x} {vref 361.0 205.0 vrst 360.0 40.0 vbpc 359.0 70.0 vbp 358.0 30.0 vbnc 357.0 55.84 vbn 356.0 50.0} {
     set x $strip($net)
     vwire metal3 $x $track_y $strip_y 0.4
     via via3 $x $track_y 0.1
@@ -364,20 +364,25 @@ foreach {net cell lx ly} {vbp lsf -10.0 6.4 vbpc lsf 30.0 6.4 vbn sink 0.0 4.4 v
     vwire metal3 $x [lindex $west($net) 1] $y 0.3
 }
 lassign [at pixel 4.865 2.3] x y
+lassign $west(vrst) x_vrst y_vrst
 via via2 $x $y 0.1
-vwire metal3 $x [lindex $west(vrst) 1] $y 0.3
+path metal3 0.3 $x_vrst $y_vrst $x_vrst [expr {$y - 5.3}] $x [expr {$y - 5.3}] $x $y
 
-# pixel pins on the top edge
+# Pixel pins on the top edge, just above the pixel. The row lines swing the full vdda and
+# step 6 um away from pd, which they would otherwise kick through their coupling.
 lassign [at pixel 2.5 1.55] x y
 via via2 $x $y 0.1
 vline metal3 $x $y $top_y 0.3
 pin pd metal3 [expr {$x - 0.15}] [expr {$top_y - 0.4}] [expr {$x + 0.15}] $top_y
-foreach {name lx ly width} {row_sel 0.0 4.35 0.3 row_rst_n 4.45 2.3 0.26} {
+foreach {name lx ly width dx} {row_sel 0.0 4.35 0.3 -5.0 row_rst_n 4.45 2.3 0.26 4.05} {
     lassign [at pixel $lx $ly] x y
     vwire metal1 $x $y [expr {$y + 1.2}] $width
-    up $x [expr {$y + 1.0}] 1 3
-    vline metal3 $x [expr {$y + 1.0}] $top_y 0.3
-    pin $name metal3 [expr {$x - 0.15}] [expr {$top_y - 0.4}] [expr {$x + 0.15}] $top_y
+    set y [expr {$y + 1.0}]
+    up $x $y 1 3
+    set x_pin [expr {$x + $dx}]
+    hwire metal3 $y $x $x_pin 0.3
+    vline metal3 $x_pin $y $top_y 0.3
+    pin $name metal3 [expr {$x_pin - 0.15}] [expr {$top_y - 0.4}] [expr {$x_pin + 0.15}] $top_y
 }
 
 # supplies of the left column to the west trunks
