@@ -4,23 +4,13 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+from merge_extracted import NetlistError, value
+
 SUPPLIES = ("vss", "vdda", "vddl")
 # Outputs of the up-shifters and the logic's own pins: every edge of theirs reaches what they couple to.
 SWITCHING = re.compile(r"(b[0-5](_b)?|(clamp|sample|swap|clk)_hb?|clamp|sample|swap|cmpclk|t[0-5]|cmp|row_rst_n|row_sel)$")
 INSIDE = "(inside)"
 SECTION = "* WIRE LOADS"
-
-
-class WireError(Exception):
-    pass
-
-
-def farads(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)", text.strip().lower())
-    if not match:
-        raise WireError(f"{text!r} is not a capacitance")
-    return float(match[1]) * SCALE[match[2]]
 
 
 def lines(text):
@@ -53,14 +43,14 @@ def capacitors(text, name):
     """Capacitance between each pair of nodes of one extracted cell, in farads."""
     cells = subcircuits(text)
     if name not in cells:
-        raise WireError(f"no .subckt {name}")
+        raise NetlistError(f"no .subckt {name}")
     pairs = defaultdict(float)
     for words in cells[name][1]:
         if words[0][0].lower() == "c":
             if len(words) != 4:
-                raise WireError(f"{' '.join(words)}: a capacitor needs two nodes and a value")
+                raise NetlistError(f"{' '.join(words)}: a capacitor needs two nodes and a value")
             if words[1] != words[2]:
-                pairs[tuple(sorted(words[1:3]))] += farads(words[3])
+                pairs[tuple(sorted(words[1:3]))] += value(words[3])
     return pairs
 
 
@@ -68,7 +58,7 @@ def block(text, cell):
     """A block's ports and its own capacitance."""
     cells = subcircuits(text)
     if cell not in cells:
-        raise WireError(f"no .subckt {cell}")
+        raise NetlistError(f"no .subckt {cell}")
     return {"ports": cells[cell][0], "capacitors": capacitors(text, cell)}
 
 
@@ -76,7 +66,7 @@ def instances(schematic, top):
     """Each block instance of the top cell: (name, cell, {block port: top net}), and the top's nets."""
     cells = subcircuits(schematic)
     if top not in cells:
-        raise WireError(f"the schematic has no .subckt {top}")
+        raise NetlistError(f"the schematic has no .subckt {top}")
     ports, body = cells[top]
     nets, found = set(ports), []
     for words in body:
@@ -148,7 +138,7 @@ def rewrite(schematic, top, body, build):
     text = schematic.rstrip("\n").split("\n")
     ends = [i for i, line in enumerate(text) if line.strip().lower() == f".ends {top}".lower()]
     if len(ends) != 1:
-        raise WireError(f"the schematic needs exactly one '.ends {top}'")
+        raise NetlistError(f"the schematic needs exactly one '.ends {top}'")
     starts = [i for i, line in enumerate(text) if line.strip() == SECTION]
     start = starts[0] if starts else ends[0]
     while start > 0 and not text[start - 1].strip():
@@ -174,7 +164,7 @@ def main():
         placed, nets = instances(arguments.schematic.read_text(), arguments.top)
         blocks = {cell: block((arguments.blocks / f"{cell}.spice").read_text(), cell) for _, cell, _ in placed}
         wiring = top_wiring(capacitors(arguments.macro.read_text(), arguments.top), blocks, placed, nets)
-    except (OSError, WireError) as error:
+    except (OSError, NetlistError) as error:
         sys.exit(f"wire_loads: {error}")
     grounded, coupled = loads(wiring, arguments.coupling_floor, arguments.switching_floor)
     body = spice(grounded, coupled, arguments.ground_floor)
@@ -184,7 +174,7 @@ def main():
     if arguments.write:
         try:
             text = rewrite(arguments.schematic.read_text(), arguments.top, body, arguments.write)
-        except WireError as error:
+        except NetlistError as error:
             sys.exit(f"wire_loads: {error}")
         arguments.schematic.write_text(text)
         print(f"wrote {len(body)} wire loads into {arguments.schematic}")

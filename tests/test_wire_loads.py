@@ -1,14 +1,10 @@
-import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "layout" / "wire_loads.py"
-
-spec = importlib.util.spec_from_file_location("wire_loads", SCRIPT)
-wire_loads = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(wire_loads)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import wire_loads  # noqa: E402
 
 SCHEMATIC = """\
 .subckt top in out b0 vdda vss
@@ -85,11 +81,11 @@ def test_spice_lines_and_rewritten_section():
 
 
 def test_garbled_or_missing_input_fails():
-    with pytest.raises(wire_loads.WireError):
+    with pytest.raises(wire_loads.NetlistError):
         estimate(macro=MACRO.replace("0.8f", "0.8q"))
-    with pytest.raises(wire_loads.WireError):
+    with pytest.raises(wire_loads.NetlistError):
         estimate(macro=MACRO.replace("C5 out b0 0.8f", "C5 out 0.8f"))
-    with pytest.raises(wire_loads.WireError):
+    with pytest.raises(wire_loads.NetlistError):
         estimate(block=BLOCK.replace("petal_amp", "petal_other"))
-    with pytest.raises(wire_loads.WireError):
+    with pytest.raises(wire_loads.NetlistError):
         wire_loads.rewrite(SCHEMATIC.replace(".ends top", ""), "top", [], "x")
