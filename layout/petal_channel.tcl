@@ -69,7 +69,7 @@ set top_y 535.0
 # their outputs above. The bias sits on top, mirrored, so that its pins at its lower right
 # corner face the channel between petal_cds and petal_buf. petal_buf is upside down, so that hold
 # reaches its input from above and the trim lines from below, and the two never cross.
-block pixel petal_pixel 50.0 515.0
+block pixel petal_pixel 50.0 523.0
 block sink petal_sink 50.0 390.0
 block lsf petal_lsf 40.0 370.0
 block cds petal_cds 240.0 216.0
