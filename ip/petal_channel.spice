@@ -47,7 +47,7 @@ xcref4 vref vss cap_cmim w=25.82u l=25.82u
 xcref5 vref vss cap_cmim w=25.82u l=25.82u
 
 * WIRE LOADS
-* Estimated from the drawn macro's extraction (make layout at e217f22) by layout/wire_loads.py: the
+* Estimated from the drawn macro's extraction (make layout at 84f236e) by layout/wire_loads.py: the
 * macro's capacitance less what each block's own extraction holds. Couplings to a switching
 * line stay couplings, the rest goes to vss. For LVS petal_wire is empty, since the drawn
 * macro holds the wires themselves.
@@ -70,13 +70,13 @@ xw_clk_h clk_h vss petal_wire c=3.88f
 xw_clk_hb clk_hb vss petal_wire c=6.49f
 xw_cmp cmp vss petal_wire c=11.46f
 xw_cmpclk cmpclk vss petal_wire c=1.39f
-xw_col col vss petal_wire c=13.26f
+xw_col col vss petal_wire c=13.41f
 xw_hold hold vss petal_wire c=10.00f
 xw_lsf lsf vss petal_wire c=16.62f
 xw_out out vss petal_wire c=25.55f
-xw_pd pd vss petal_wire c=1.26f
-xw_row_rst_n row_rst_n vss petal_wire c=1.44f
-xw_row_sel row_sel vss petal_wire c=1.79f
+xw_pd pd vss petal_wire c=0.92f
+xw_row_rst_n row_rst_n vss petal_wire c=1.17f
+xw_row_sel row_sel vss petal_wire c=1.40f
 xw_sample sample vss petal_wire c=1.39f
 xw_sample_h sample_h vss petal_wire c=9.93f
 xw_sample_hb sample_hb vss petal_wire c=11.00f
@@ -98,7 +98,7 @@ xw_vbp vbp vss petal_wire c=13.80f
 xw_vbpc vbpc vss petal_wire c=11.91f
 xw_vref vref vss petal_wire c=87.27f
 xw_vref_cmp vref_cmp vss petal_wire c=38.36f
-xw_vrst vrst vss petal_wire c=18.96f
+xw_vrst vrst vss petal_wire c=19.49f
 xw_b0_b0_b b0 b0_b petal_wire c=5.654f
 xw_b0_trim_a b0 trim_a petal_wire c=0.046f
 xw_b0_trim_b b0 trim_b petal_wire c=0.066f
@@ -151,7 +151,7 @@ xw_clk_h_swap_hb clk_h swap_hb petal_wire c=1.488f
 xw_cmp_swap_hb cmp swap_hb petal_wire c=2.315f
 xw_col_lsf col lsf petal_wire c=0.094f
 xw_col_pd col pd petal_wire c=0.011f
-xw_col_row_rst_n col row_rst_n petal_wire c=0.203f
+xw_col_row_rst_n col row_rst_n petal_wire c=0.107f
 xw_col_row_sel col row_sel petal_wire c=0.011f
 xw_col_vbnc col vbnc petal_wire c=0.194f
 xw_col_vbpc col vbpc petal_wire c=0.122f
@@ -168,8 +168,8 @@ xw_lsf_vref lsf vref petal_wire c=0.078f
 xw_lsf_vrst lsf vrst petal_wire c=0.068f
 xw_out_vref out vref petal_wire c=0.073f
 xw_out_vref_cmp out vref_cmp petal_wire c=0.734f
-xw_pd_row_rst_n pd row_rst_n petal_wire c=0.125f
-xw_pd_row_sel pd row_sel petal_wire c=0.099f
+xw_pd_row_rst_n pd row_rst_n petal_wire c=0.072f
+xw_pd_row_sel pd row_sel petal_wire c=0.056f
 xw_pd_vrst pd vrst petal_wire c=0.044f
 xw_row_rst_n_vrst row_rst_n vrst petal_wire c=0.042f
 xw_row_sel_vrst row_sel vrst petal_wire c=0.013f
