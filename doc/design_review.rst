@@ -7,8 +7,8 @@ R5. The cases 11 to 17 were found in the first cut of the channel, by reading ev
 and by re-running some of them, D1 and D2 while the core was drawn, and M1 to M7 while the model,
 the logic's bench and its flow were built and CI was brought within its budget. The cases 18 to 27
 came from a review of the drawn core, the model, the logic and the flow (those not listed here
-belong to the macro and the pair, which are not built yet), and E1 to E4 were found while the rest
-of the channel was drawn. Each case that held
+belong to the pair, which is not built yet), E1 to E4 were found while the rest of the channel was
+drawn, and T1 to T4 while it was drawn as one macro. Each case that held
 is listed with its fix and the test or run that covers it. Figures are from the run named in the
 README's results unless a line says otherwise.
 
@@ -255,6 +255,13 @@ README's results unless a line says otherwise.
      - doc/datasheet.py writes the sentence from the model bench's pd_drop_v at each corner of the
        run.
      - tests/test_plots.py (full-scale drop tests); make datasheet
+   * - 22
+     - The channel carried no wire load between its blocks but the column's 2 pF, while the block
+       decks had 5 to 20 fF on hold, trim_a, trim_b and out.
+     - moderate
+     - Wire loads of every top-level net from the drawn macro's extraction, less the blocks' own,
+       in ip/petal_channel.spice (make wire-loads); couplings to switching lines stay couplings.
+     - channel bench in signoff/petal.toml; the macro's own row, channel_resid_drawn
    * - 23
      - The loop and settle benches ran at code 32 only, where both folding branches carry the same
        current.
@@ -305,3 +312,29 @@ README's results unless a line says otherwise.
      - Benches simulate Magic's netlist with parallel fingers and series segments merged and every
        capacitor kept (layout/merge_extracted.py), which signoff's LVS checks against the schematic.
      - tests/test_merge_extracted.py; CPU time printed by .ci/run
+   * - T1
+     - The pixel's pd pin ran 2 um from both row lines for 120 um to the top edge, which coupled 2 to
+       3 fF into pd. With the wire loads in the schematic, the calibration under 100 mV of vdda
+       ripple left 3.8 to 3.9 mV at tt, ss and ff.
+     - serious
+     - Pixel right under the top edge, row lines 6 um and more from pd (0.06 and 0.07 fF).
+     - calibration_under_ripple
+   * - T2
+     - The comparator's vss reached the macro's vss only through the substrate, which Magic's
+       extraction joins into one node, so netgen matched.
+     - serious
+     - The stub to the supply trunk continues the vss line at its own height.
+     - petal_channel lvs (signoff's check of hidden opens)
+   * - T3
+     - The reference filter's five straight segments, merged into the kit's bent form, read 4% long
+       against the schematic's 200 um.
+     - moderate
+     - The merge keeps the macro's chains of fewer than six segments as drawn.
+     - petal_channel pex; tests/test_merge_extracted.py
+   * - T4
+     - LVS refuses ideal elements, so neither the column's 2 pF nor any wire-load estimate could stay
+       in the schematic that the macro is compared with.
+     - moderate
+     - col is a pin, with the array's 2 pF in the benches; wire loads are petal_wire instances,
+       empty for LVS.
+     - petal_channel lvs; channel bench

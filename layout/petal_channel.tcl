@@ -99,7 +99,6 @@ rect metal5 562.0 10.0 566.0 535.0
 # UP-SHIFTER ROW
 # vss on the cells' own Metal1 rail, vddl on Metal2 and vdda on Metal3 above the row.
 set row_x1 [expr {300.0 - 1.45}]
-set row_x2 [expr {300.0 + 24.0 * 9 + 13.65}]
 set vss_row [expr {$shifter_y - 0.75}]
 set vddl_row [expr {$shifter_y + 9.2}]
 set vdda_row [expr {$shifter_y + 10.6}]
@@ -112,7 +111,6 @@ hwire metal5 $vdda_row 532.0 564.0 1.0
 vline metal2 294.0 0.0 $vddl_row 0.3
 pin vddl metal2 293.85 0.0 294.15 0.4
 
-set i 0
 foreach name $shifters {
     lassign [at up_$name 0 0] x y
     via via1 [expr {$x - 0.4}] [expr {$y + 7.35}] 0.1
@@ -127,7 +125,6 @@ foreach name $shifters {
     up $xin [expr {$y + 3.0}] 1 3
     hwire metal1 [expr {$y + 3.0}] $xin $x 0.3
     pin $name metal3 [expr {$xin - 0.15}] 0.0 [expr {$xin + 0.15}] 0.4
-    incr i
 }
 
 # SHIFTED LINES

@@ -276,6 +276,96 @@ unless a line names another run.
 - **Kit buffers.** The sg13g2_buf_1 that carry petal_cal's outputs are simulated from the kit's own
   layout, extracted, and decks no longer include the kit's netlist by a path of this machine.
 
+## Channel macro
+
+The whole channel is drawn as one macro by `layout/petal_channel.tcl`, which places every block
+from its own GDS, read-only, and wires them by hand. The ten up-shifters sit in a row along the
+bottom edge with the logic pins. Each shifted line rises on Metal4 to a Metal5 track of its own
+and reaches its block on a Metal3 leg. The bias sits on top, mirrored, so that its pins face the
+channel between petal_cds and petal_buf. petal_buf is placed upside down, so that hold comes in
+from above on TopMetal2 and the trim lines from below, and no clock or trim line crosses hold or
+x. The reference filter (five 40 um rsil segments and five units) sits above the comparator, and
+the five units on vref at the lower left. The analog and supply pins are on the top edge. vss runs
+on Metal4 and vdda on Metal5, along the top edge and down both sides. The macro is 564.5 um by
+535 um. `signoff/petal_channel.toml` checks its DRC, LVS of the whole channel, its LEF (written by
+the same script) and one row, the channel bench on the macro's merged extraction at tt, ss and ff.
+signoff simulates a listed cell from its flat extraction with the schematic's net names, and drops
+the deck's own subcircuit of it, so the channel bench needs no change to run on the macro.
+
+- **The column wire could not stay in the schematic.** LVS refuses ideal elements, so the 2 pF
+  `cparasitic` on col failed the macro's LVS. The wire is the array's, so col is now a pin and the
+  benches put the 2 pF on it (`benches/channel_parts.inc`). The wire loads of the top-level nets
+  are `petal_wire` instances, a `cparasitic` in the benches and an empty subcircuit for LVS
+  (`layout/petal_wire_lvs.spice`), since the drawn macro holds the wires themselves.
+- **The comparator's vss reached the rest only through the substrate.** Netgen matched, because
+  Magic joins every substrate tie into one node, but signoff's check of hidden opens found the
+  comparator's tail fed through the substrate. The Metal2 stub to the east trunk was drawn at the
+  height of the vss line's left part, and the line's right end runs 0.7 um higher. The stub now
+  continues the line at its own height.
+- **The reference filter read 4% long in the merged netlist.** Its five straight segments are
+  joined by Metal1, which LVS sums to the schematic's 200 um, but `layout/merge_extracted.py`
+  wrote them in the kit's bent form (`b=4`), whose bends add 8.7 um. For the macro, chains of
+  fewer than six segments now stay as drawn (`--shortest 6`); the blocks' netlists are unchanged.
+- **Bias lines at the bias's pin pitch coupled 22 to 52 fF.** The bias's pins are Metal3 strips
+  0.8 um apart, and the first cut ran them so for 300 um down the channel. They now step apart to
+  3 um under the bias, and vbdac to vbpc fell from 22.3 to 4.9 fF. On the 330 um bus under the bias
+  to the left column they stay 1 um apart, with 15 to 33 fF between neighbours. These are all DC
+  lines, and the couplings are in the schematic's wire loads. Taking them out of the schematic
+  moved the residual under ripple at tt by 0.06 mV, in a run that still had the couplings into pd
+  below.
+- **Row lines beside pd failed the calibration under ripple.** The pixel sat 120 um under the top
+  edge, and its pd pin ran 2 um from row_sel and row_rst_n all the way up, which coupled 2.1 and
+  2.9 fF into pd. The row lines swing the full vdda, and with these couplings in the schematic the
+  channel calibrated under 100 mV of vdda ripple left 3.80, 3.87 and 3.93 mV at tt, ss and ff
+  (0.90, 0.63 and 1.36 mV before). Taking the pd couplings alone out of the schematic brought tt back
+  to 0.95 mV. The pixel now sits right under the top edge, and the row lines run 7.5 and 6 um from
+  pd, which leaves 0.06 and 0.07 fF.
+- **Drawing slips.** A stub hung below the pixel's row_sel gate bar (M1.b), a bias line stepped
+  only 0.6 um (M3.b), a leg ended flush with its via (M3.c1), and three bias lanes started below
+  their steps (LVS split vbnc, vbp and vbpc). Each was redrawn.
+
+### Wire loads between the blocks
+
+`make wire-loads` runs `layout/wire_loads.py` on Magic's extraction of the macro: each pair of the
+top's nets keeps the macro's capacitance less what the blocks' own extractions hold between the
+same nets. Capacitance to the supplies and into a block's inner nodes goes to vss. A coupling to a
+switching line (a trim bit, a shifted switch or clock, the logic's pins, the row lines) of
+0.01 fF or more stays a coupling to that line; between two switching lines only couplings of 1 fF
+or more are kept. The section is written into `ip/petal_channel.spice` and names the build that
+gave it.
+
+The largest loads are on vref (87 fF, its lines to petal_cds, the filter and the pin), vref_cmp
+(38 fF), out (26 fF, up to its pin), vbn (26 fF), lsf (17 fF) and hold (10 fF on TopMetal2). The
+bias lines couple 15 to 33 fF to their neighbours on the bus under the bias. No switching line
+couples 0.01 fF or more to hold or x; the shifted bits couple 0.03 to 0.07 fF each to trim_a,
+trim_b and vbnc where their legs cross the DAC's lines, and out couples 0.73 fF to vref_cmp
+beside the comparator.
+
+The channel bench of `signoff/petal.toml` (blocks extracted, the top from the schematic), without
+mismatch, moved as below with the wire loads of the final macro (build of 84f236e). Before is the
+schematic with the column's 2 pF alone; both are `signoff sim signoff/petal.toml channel --corner
+tt,ss,ff --samples 0 -j 2`, which also runs the rows' own parameter sets.
+
+| run | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| residual (mV) | 0.00 | 0.01 | 0.93 | 0.93 | 0.51 | 0.52 |
+| under ripple, 100 mV at 62.5 ns (mV) | 0.90 | 1.08 | 0.63 | 0.83 | 1.36 | 1.52 |
+| dark after full scale (mV) | 0.02 | 0.07 | 0.81 | 0.75 | 0.49 | 0.47 |
+| VREF through 10 ohm (mV) | 0.11 | 0.10 | 0.87 | 0.87 | 0.37 | 0.38 |
+| full-scale swing at out (mV) | 589 | 559 | 585 | 553 | 590 | 563 |
+
+The full-scale swing falls by 5% because pd gains 0.9 fF of pin wire beside the bench's 20 fF
+photodiode, which the bench's light drives with a fixed charge. The twelve runs took 948 CPU
+seconds both before and after.
+
+On the drawn macro itself (`signoff run signoff/petal_channel.toml -j 2`, its merged flat
+extraction, no mismatch) the residual is 0.01, 0.93 and 0.52 mV at tt, ss and ff, within 0.005 mV
+of the schematic with these wire loads. Under the ripple at tt the macro reads 1.11 mV against
+1.08 mV for the schematic (`signoff sim signoff/petal_channel.toml channel --corner tt --samples 0
+--at ripple=0.1 --at ripple_delay=62.5e-9`, outside CI). Each of the macro's three runs takes 64
+to 75 CPU seconds on one job, and the whole configuration 225 CPU seconds with DRC, LVS,
+extraction and the LEF check.
+
 ## Calibration and benches
 
 - **The calibration logic never left reset in the channel bench.** The deck's reset release shared
