@@ -366,7 +366,7 @@ via via2 $x $y 0.1
 path metal3 0.3 $x_vrst $y_vrst $x_vrst [expr {$y - 5.3}] $x [expr {$y - 5.3}] $x $y
 
 # Pixel pins on the top edge, just above the pixel. The row lines swing the full vdda and
-# step 6 um away from pd, which they would otherwise kick through their coupling.
+# step 6 um or more away from pd, which they would otherwise kick through their coupling.
 lassign [at pixel 2.5 1.55] x y
 via via2 $x $y 0.1
 vline metal3 $x $y $top_y 0.3
