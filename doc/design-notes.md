@@ -363,7 +363,7 @@ extraction, no mismatch) the residual is 0.01, 0.93 and 0.52 mV at tt, ss and ff
 of the schematic with these wire loads. Under the ripple at tt the macro reads 1.11 mV against
 1.08 mV for the schematic (`signoff sim signoff/petal_channel.toml channel --corner tt --samples 0
 --at ripple=0.1 --at ripple_delay=62.5e-9`, outside CI). Each of the macro's three runs takes 64
-to 75 CPU seconds on one job, and the whole configuration 225 CPU seconds with DRC, LVS,
+to 75 CPU seconds on one job, and the whole configuration 197 to 225 CPU seconds (two runs) with DRC, LVS,
 extraction and the LEF check.
 
 ## Calibration and benches
