@@ -9,7 +9,7 @@ MODEL := model/petal_channel.sv
 MODEL_PARAMS := model/params/tt.txt
 
 .PHONY: rtl model model-params model-records datasheet logic-test deps layout run test forced-offset crossings ripple-phases \
-        reference-range drift
+        reference-range drift wire-loads
 
 PYTHON  := python3
 SIGNOFF := signoff
@@ -96,12 +96,25 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl
 	cd $(BUILD)/layout/$* && $(MAGIC) $(CURDIR)/$< < /dev/null > magic.log 2>&1 || { rm -f $(CURDIR)/$@; tail -30 magic.log; exit 1; }
 	test -s $@ || { tail -30 $(BUILD)/layout/$*/magic.log; exit 1; }
 
+# The channel's macro places the blocks from their GDS and writes its LEF beside its own.
+$(BUILD)/layout/petal_channel.gds: $(filter-out $(BUILD)/layout/petal_channel.gds,$(DRAWN))
+
 # Benches simulate Magic's extraction with the parallel fingers and the series resistor segments of
 # each device merged and every capacitor kept, which halves the channel's simulation time. With
 # merged set empty, signoff extract writes Magic's own netlist.
 $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds ip/%.spice signoff/%.toml layout/merge_extracted.py
 	$(SIGNOFF) extract signoff/$*.toml $* -D merged= --to $(BUILD)/extracted/magic --out $(BUILD)/signoff/$*_extract > /dev/null
-	$(PYTHON) layout/merge_extracted.py $(BUILD)/extracted/magic/$*.spice $@
+	$(PYTHON) layout/merge_extracted.py $(MERGE_$*) $(BUILD)/extracted/magic/$*.spice $@
+
+# The comparator's reference filter is five straight segments joined by metal, as its schematic's
+# one 200 um rsil allows; merged into the kit's bent form it would read 4% long.
+MERGE_petal_channel := --shortest 6
+
+# WIRE LOADS OF THE CHANNEL'S TOP-LEVEL NETS
+# From the drawn macro's extraction, less its blocks' own, into ip/petal_channel.spice.
+wire-loads: layout
+	$(PYTHON) layout/wire_loads.py $(BUILD)/extracted/magic/petal_channel.spice ip/petal_channel.spice \
+	  --blocks $(BUILD)/extracted/magic --write "make layout at $$(git rev-parse --short HEAD)"
 
 # PYTHON PACKAGES
 deps: $(BUILD)/.deps
