@@ -2,35 +2,11 @@ petal channel: start-up calibration through petal_cal, then a dark, a full-scale
 
 .include channel_parts.inc
 
-.param t_valid=1.1u t_rstn={t_valid+6u} t_ripple={t_rstn-1u}
 .param t_first=11.2u cpd=20f
 * reads=2 stops after the dark read; 4 adds the full-scale read and a dark read after it
 .param reads=2
 
-* SUPPLIES FROM 0 V
-* ripple is a square wave on vdda, peak to peak, on the clock's 100 ns grid from 1 us before the
-* reset release, rising ripple_delay after a falling clock edge, and it goes on through the reads.
-* At 0 it is one flat pulse, so that its edges cost no time steps.
-.param ripple=0 ripple_delay=0
-vddaramp vdda_ramp 0 pwl(0 0 0.1u 0 {t_valid} {vdd})
-vripple vdda vdda_ramp pulse({-ripple/2} {ripple/2} {t_ripple+ripple_delay} 1n 1n 49n 100n {ripple > 0 ? 0 : 1})
-vddl vddl 0 pwl(0 0 0.1u 0 {t_valid} {vddl})
-
-* CLOCK AND RESET ON VDDL
-* No analog node sees the clock, only petal_cal, and each of its edges costs the simulator a dozen
-* time steps. So it gives two rising edges before the reset release, where the logic is held, and
-* one a period after it up to t_cal_max, the cal_time limit: by then petal_cal holds its code, its
-* step counter stands still and the read switches pass straight through it. A calibration that is
-* slower than the limit is left without cal_done, and the bench fails.
-.param t_cal_max=4u
-vclkgate clkgate 0 pulse(0 1 {t_rstn-150n} 1n 1n 49n 100n {floor(t_cal_max/100n+2.5)})
-bclk clk_drv 0 v=v(vddl)*v(clkgate)
-rclk clk_drv clk 1k
-xwireclk clk 0 cparasitic c=20f
-vrstgate_n rstgate_n 0 pwl(0 0 {t_rstn} 0 {t_rstn+1n} 1)
-brst rst_drv 0 v=v(vddl)*v(rstgate_n)
-rrst rst_drv rst_n 1k
-xwirerst rst_n 0 cparasitic c=20f
+.include power_up.inc
 
 * READS AFTER CALIBRATION
 * A set-up read, a dark read, a full-scale read and a dark read again. pd starts from 0 V. The
@@ -55,8 +31,6 @@ acal [d_clk d_rst_n d_cmp d_rd_clamp d_rd_sample]
 aout [d_clamp d_sample d_swap d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal_done d_cal_sat]
 + [clamp_l sample_l swap_l cmpclk_l t5_l t4_l t3_l t2_l t1_l t0_l cal_done cal_sat] from_logic
 .model petal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/petal_cal.vvp"] delay=300p
-.model to_logic adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p
-.model from_logic dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} input_load=1f t_rise=200p t_fall=200p
 
 * OUTPUT BUFFERS ON VDDL
 xbufclamp clamp clamp_l vddl 0 sg13g2_buf_1
