@@ -3,24 +3,34 @@ IVERILOG  := iverilog -g2012 -Wall
 VERILATOR := verilator --binary --timing --quiet -Wno-ZERODLY -j 2
 
 RTL   := rtl/petal_cal.sv
+PAIR  := rtl/petal_pair_cal.sv
 MODEL := model/petal_channel.sv
 
 # Parameters of the logic's bench, from the model bench's block runs at tt (make model-params).
 MODEL_PARAMS := model/params/tt.txt
 
 .PHONY: rtl model model-params model-records datasheet logic-test deps layout run test forced-offset crossings ripple-phases \
-        reference-range
+        reference-range pair-records
 
 PYTHON  := python3
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # CALIBRATION LOGIC FOR D_COSIM
-rtl: $(BUILD)/rtl/petal_cal.vvp
+rtl: $(BUILD)/rtl/petal_cal.vvp $(BUILD)/rtl/petal_pair_cal.vvp $(BUILD)/rtl/petal_pair_bench.vvp
 
 $(BUILD)/rtl/petal_cal.vvp: $(RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -o $@ $(RTL)
+
+$(BUILD)/rtl/petal_pair_cal.vvp: $(PAIR) $(RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
+
+# The pair bench runs petal_pair_cal inside a harness of its own, which can release b a clock late.
+$(BUILD)/rtl/petal_pair_bench.vvp: benches/petal_pair_bench.sv $(PAIR) $(RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -o $@ $^
 
 # DATASHEET TABLE AND CURVES FROM A SIGN-OFF RUN
 # make datasheet RUN="clean CI run of <commit>" [DATASHEET_RUN=<folder>/build/signoff/petal]
@@ -160,6 +170,19 @@ reference-range: deps rtl layout
 	-$(SIGNOFF) sim signoff/petal.toml channel --corner tt,ss,ff --samples 8 --at r_vref=10,1000 --at ripple=0 \
 	  --at ripple_delay=0 --at reads=2 -j $$(nproc) --out $(BUILD)/reference_range > $(BUILD)/reference_range.log 2>&1
 	$(PYTHON) doc/reference_range.py $(BUILD)/reference_range/spec/channel doc/reference_range.md
+
+# OUTSIDE CI: PAIR RECORDS
+# The pair without mismatch and with the eight seeds, at every corner and both ends of VREF's
+# source, b released with a; late=0 turns the late rows into the runs without mismatch. A pair run
+# takes about 3.5 CPU-minutes at tt, so the 54 runs go two at a time unless PAIR_JOBS says
+# otherwise. A failing run is recorded too, as in reference-range.
+PAIR_JOBS ?= 2
+
+pair-records: deps rtl layout
+	rm -rf $(BUILD)/pair_records
+	-$(SIGNOFF) sim signoff/petal.toml pair --corner tt,ss,ff --samples 8 --at r_vref=10,1000 --at late=0 \
+	  -j $(PAIR_JOBS) --out $(BUILD)/pair_records > $(BUILD)/pair_records.log 2>&1
+	$(PYTHON) doc/pair_records.py $(BUILD)/pair_records/spec/pair doc/pair_records.md
 
 # OUTSIDE CI: CALIBRATION UNDER SUPPLY RIPPLE AT EIGHT PHASES
 # Finds the worst phase that the calibration_under_ripple row is held at.

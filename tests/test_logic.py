@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cosim" / "petal_cal_smoke.spice"
+PAIR_DECK = ROOT / "tests" / "cosim" / "petal_pair_smoke.spice"
 COSIM_FAULTS = re.compile(r"(?im)^.*(unable to open|mismatched xspice/co-simulator|error|fatal).*$")
 
 
@@ -20,14 +21,14 @@ def run(command, cwd=ROOT, timeout=900):
 def vvp():
     code, output = run(["make", "rtl"])
     assert code == 0, output[-3000:]
-    path = ROOT / "build" / "rtl" / "petal_cal.vvp"
-    assert path.is_file()
-    return path
+    for name in ("petal_cal.vvp", "petal_pair_cal.vvp", "petal_pair_bench.vvp"):
+        assert (ROOT / "build" / "rtl" / name).is_file()
+    return ROOT / "build" / "rtl" / "petal_cal.vvp"
 
 
 # D_COSIM SMOKE DECK
 
-def run_deck(folder, **params):
+def run_deck(folder, deck=DECK, **params):
     """Runs the deck as in its own run folder, where $ROOT is the project and the .vvp is linked under a lower-case name."""
 
     def link(match):
@@ -35,7 +36,7 @@ def run_deck(folder, **params):
         place.symlink_to(ROOT / match[1])
         return f'sim_args=["./{place.name}"'
 
-    text = re.sub(r'sim_args=\["\$ROOT/([^"]+)"', link, DECK.read_text())
+    text = re.sub(r'sim_args=\["\$ROOT/([^"]+)"', link, deck.read_text())
     assert "$ROOT" not in text
     # The last .param wins in ngspice.
     overrides = "".join(f".param {name}={value}\n" for name, value in params.items())
@@ -64,3 +65,17 @@ def test_cosim_smoke(vvp, tmp_path, buffer_mv, comparator_mv, vddl, code, sat):
     assert 2.8 < figures["t_done_us"] < 4.0
     if not sat:
         assert abs(figures["residual_mv"]) <= 1.4
+
+
+# The pair's two codes leave in separate halves of one output vector, MSB first, and with late set
+# the harness releases b one clock after a.
+@pytest.mark.parametrize("offset_a, offset_b, late, code_a, code_b, lag_ns", [
+    ("12m", "-21m", 0, 23, 47, 0),
+    ("-21m", "12m", 0, 47, 23, 0),
+    ("12m", "-21m", 1, 23, 47, 100),
+])
+def test_pair_cosim_smoke(vvp, tmp_path, offset_a, offset_b, late, code_a, code_b, lag_ns):
+    figures = run_deck(tmp_path, PAIR_DECK, offset_a=offset_a, offset_b=offset_b, late=late)
+    assert figures["code_a"] == code_a
+    assert figures["code_b"] == code_b
+    assert figures["t_lag_ns"] == pytest.approx(lag_ns, abs=1)
