@@ -73,12 +73,12 @@ def measure(columns, skip=1):
     return figures
 
 
-def main():
+def main(measure_run=measure, file="channel.txt"):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--file", default="channel.txt")
+    parser.add_argument("--file", default=file)
     parser.add_argument("--skip", type=int, default=1)
     arguments = parser.parse_args()
-    report(**measure(load(run_folder() / arguments.file), arguments.skip))
+    report(**measure_run(load(run_folder() / arguments.file), arguments.skip))
 
 
 if __name__ == "__main__":
