@@ -92,15 +92,15 @@ def write(table, command, target):
     return missing
 
 
-def main():
+def main(collect_runs=collect, write_doc=write, command="make reference-range", bench="channel"):
     parser = argparse.ArgumentParser()
-    parser.add_argument("runs", help="the channel bench's run folders, spec/channel")
+    parser.add_argument("runs", help=f"the {bench} bench's run folders, spec/{bench}")
     parser.add_argument("target")
-    parser.add_argument("--command", default="make reference-range")
+    parser.add_argument("--command", default=command)
     arguments = parser.parse_args()
     if not Path(arguments.runs).is_dir():
         sys.exit(f"{arguments.runs}: no such folder")
-    missing = write(collect(arguments.runs), arguments.command, arguments.target)
+    missing = write_doc(collect_runs(arguments.runs), arguments.command, arguments.target)
     if missing:
         sys.exit(f"{len(missing)} runs gave no figure; see {arguments.target}")
 
