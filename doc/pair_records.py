@@ -12,7 +12,6 @@ COLUMNS = (
     ("cross_mv", "cross (mV)", (-0.5, 0.5)),
     ("t_final_us", "final code (us)", (None, 4.0)),
 )
-EXTRA = ("code_a", "code_b")
 
 
 def collect(runs):
@@ -53,7 +52,9 @@ def write(table, command, target):
         f"VREF through 10 ohm and 1 kohm, without mismatch and with the {SEEDS} fixed seeds. Without",
         "mismatch a and b are one netlist, so those runs show the shared line alone. The limits are",
         "those of the pair rows in signoff/petal.toml: resid_mv 3 mV, dark_diff_mv within 3 mV,",
-        "cross_mv within 0.5 mV and t_final_us 4 us. A run that gave no figure is listed with its reason.",
+        "cross_mv within 0.5 mV and t_final_us 4 us. The move of b's dark read right after a's",
+        "full-scale read (cross_after_mv) has no row and is listed for each run. A run that gave no",
+        "figure is listed with its reason.",
         "",
         "| corner | source | runs with figures | worst resid (mV) | worst dark a - b (mV) | worst cross (mV) "
         "| latest final code (us) | runs over a limit |",
@@ -68,18 +69,21 @@ def write(table, command, target):
                         if not isinstance(found, dict)]
             over = sum(1 for found in done if any(outside(found[name], limits) for name, _, limits in COLUMNS))
             cells = [number(worst([found[name] for found in done]) if done else None) for name, _, _ in COLUMNS]
-            lines.append(f"| {corner} | {source:g} ohm | {len(done)} of {len(runs)} | " + " | ".join(cells) + f" | {over} |")
+            cells = [f"{len(done)} of {len(runs)}", *cells, str(over)]
+            lines.append(f"| {corner} | {source:g} ohm | " + " | ".join(cells) + " |")
             for seed, found in runs:
                 if isinstance(found, dict):
                     values = [number(found[name]) for name, _, _ in COLUMNS]
-                    codes = [str(int(found[name])) if name in found else "" for name in EXTRA]
-                    rows.append(f"| {corner} | {source:g} ohm | {label(seed)} | " + " | ".join(values + codes) + " |")
+                    values.append(number(found["cross_after_mv"]) if "cross_after_mv" in found else "")
+                    values += [str(int(found[name])) if name in found else "" for name in ("code_a", "code_b")]
+                    rows.append(f"| {corner} | {source:g} ohm | {label(seed)} | " + " | ".join(values) + " |")
     lines += [
         "",
         "Every run:",
         "",
-        "| corner | source | run | " + " | ".join(heading for _, heading, _ in COLUMNS) + " | code a | code b |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| corner | source | run | " + " | ".join(heading for _, heading, _ in COLUMNS)
+        + " | b after a's full scale (mV) | code a | code b |",
+        "|---|---|---|---|---|---|---|---|---|---|",
         *rows,
     ]
     if missing:

@@ -22,7 +22,8 @@ def measure(columns, skip=1):
     for name in ("a", "b"):
         found = measure_channel(half(columns, name), skip)
         if "light_mv" not in found:
-            raise MeasureError(f"channel {name} has a dark read alone, where a dark, a light and a dark read are needed")
+            raise MeasureError(f"channel {name} has a dark read alone, where a dark, a light and a dark read are "
+                               "needed")
         figures[name] = found
     a, b = figures["a"], figures["b"]
     return {
@@ -31,6 +32,7 @@ def measure(columns, skip=1):
         "resid_mv": max(a["resid_mv"], b["resid_mv"]),
         "dark_diff_mv": (a["dark_v"] - b["dark_v"]) * 1e3,
         "cross_mv": b["light_mv"],
+        "cross_after_mv": b["lag_mv"],
         "light_a_mv": a["light_mv"],
         "t_final_us": max(a["t_final_us"], b["t_final_us"]),
         "t_final_a_us": a["t_final_us"],

@@ -9,10 +9,11 @@ from tests.test_meas_channel import VDDL, VREF, channel_run
 LIGHT_HOLD = (6.25e-6, 6.81e-6)
 
 
-def pair_run(offset_a, offset_b, cross=0.0, edge_a=3.2e-6, edge_b=3.2e-6, code_a=45, code_b=18):
-    """Two channel runs as the pair bench writes them; b's out moves by cross while a reads full scale."""
+def pair_run(offset_a, offset_b, cross=0.0, edge_a=3.2e-6, edge_b=3.2e-6, code_a=45, code_b=18, after=0.0):
+    """Two channel runs as the pair bench writes them; b's out moves by cross while a reads full scale, and by after
+    in the dark read that follows."""
     a = channel_run(offset_a, last_edge=edge_a, code=code_a)
-    b = channel_run(offset_b, last_edge=edge_b, code=code_b)
+    b = channel_run(offset_b, last_edge=edge_b, code=code_b, lag=after)
     time = a["time"]
     light = (time >= LIGHT_HOLD[0]) & (time < LIGHT_HOLD[1])
     b["out"][light] = VREF + offset_b + cross + 0.004 * np.exp(-(time[light] - LIGHT_HOLD[0]) / 30e-9)
@@ -44,6 +45,13 @@ def test_cross_is_the_move_of_b_while_a_reads_full_scale(cross):
     figures = measure(pair_run(0.5e-3, -0.2e-3, cross=cross), skip=0)
     assert figures["cross_mv"] == pytest.approx(cross * 1e3, abs=0.01)
     assert figures["light_a_mv"] == pytest.approx(300, abs=0.1)
+
+
+@pytest.mark.parametrize("after", [0.37e-3, -0.37e-3])
+def test_move_in_the_dark_read_after_the_full_scale_read(after):
+    figures = measure(pair_run(0.5e-3, -0.2e-3, cross=0.1e-3, after=after), skip=0)
+    assert figures["cross_after_mv"] == pytest.approx(after * 1e3, abs=0.01)
+    assert figures["cross_mv"] == pytest.approx(0.1, abs=0.01)
 
 
 def test_cross_is_not_taken_from_the_bright_half():

@@ -6,7 +6,7 @@ sys.path.insert(0, "doc")
 import pair_records  # noqa: E402
 
 GOOD = "resid_a_mv = 0.4\nresid_b_mv = 0.9\nresid_mv = 0.9\ndark_diff_mv = -0.5\ncross_mv = 0.03\nt_final_us = 2.95\n" \
-       "code_a = 31\ncode_b = 33\n"
+       "cross_after_mv = 0.37\ncode_a = 31\ncode_b = 33\n"
 
 
 def run(folder, name, text):
@@ -44,7 +44,8 @@ def test_garbled_figure_is_listed(tmp_path):
 
 
 def figures(**changed):
-    found = {"resid_mv": 0.9, "dark_diff_mv": -0.5, "cross_mv": 0.03, "t_final_us": 2.95, "code_a": 31.0, "code_b": 33.0}
+    found = {"resid_mv": 0.9, "dark_diff_mv": -0.5, "cross_mv": 0.03, "t_final_us": 2.95, "cross_after_mv": -0.37,
+             "code_a": 31.0, "code_b": 33.0}
     return found | changed
 
 
@@ -69,7 +70,7 @@ def test_runs_over_a_limit_are_counted(tmp_path):
     text = target.read_text()
     row = next(line for line in text.splitlines() if line.startswith("| ff | 1000 ohm | 9 of 9"))
     assert row.endswith("| 3.20 | -0.50 | -0.60 | 4.10 | 2 |")
-    assert "| ff | 1000 ohm | seed 5 | 3.20 | -0.50 | 0.03 | 4.10 | 31 | 33 |" in text
+    assert "| ff | 1000 ohm | seed 5 | 3.20 | -0.50 | 0.03 | 4.10 | -0.37 | 31 | 33 |" in text
     assert "| ff | 1000 ohm | no mismatch | 0.90 | 0.00 |" in text
     assert len(missing) == 5 * 9
     assert "- tt, 10 ohm, no mismatch: not run" in text
