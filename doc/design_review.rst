@@ -8,7 +8,8 @@ and by re-running some of them, D1 and D2 while the core was drawn, and M1 to M7
 the logic's bench and its flow were built and CI was brought within its budget. The cases 18 to 27
 came from a review of the drawn core, the model, the logic and the flow (those not listed here
 belong to the macro and the pair, which are not built yet), and E1 to E4 were found while the rest
-of the channel was drawn. Each case that held
+of the channel was drawn. P3, P5 and P6 come from the review of the plan for the pair, and S1 and
+S2 were found while the pair was built. Each case that held
 is listed with its fix and the test or run that covers it. Figures are from the run named in the
 README's results unless a line says otherwise.
 
@@ -305,3 +306,38 @@ README's results unless a line says otherwise.
      - Benches simulate Magic's netlist with parallel fingers and series segments merged and every
        capacitor kept (layout/merge_extracted.py), which signoff's LVS checks against the schematic.
      - tests/test_merge_extracted.py; CPU time printed by .ci/run
+   * - P3
+     - Nominal pair runs prove nothing about the halves, since a and b are then one netlist under
+       one stimulus, and pair runs at every corner would take CI over its CPU budget.
+     - serious
+     - CI runs the pair at ss with two mismatch seeds at each end of VREF's source and once with b
+       released late, five runs and about 17.5 CPU-minutes; every corner with eight seeds is
+       `make pair-records`.
+     - pair_residual, pair_dark_difference, pair_cross, pair_cal_time; doc/pair_records.md
+   * - P5
+     - A release near a clock edge can start b a cycle after a, so a's strobes fall on b's trim
+       switching.
+     - moderate
+     - The pair bench's harness releases b one flop late when late = 1; petal_pair_cal keeps one
+       reset.
+     - pair_late_residual, pair_late_dark_difference, pair_late_cross, pair_late_cal_time;
+       tests/test_logic.py
+   * - P6
+     - The pair's codes named trim_a and trim_b would clash with the buffer's folding nodes.
+     - minor
+     - code_a and code_b in petal_pair_cal and petal_pair.
+     - rtl/petal_pair_cal.sv, ip/petal_pair.spice
+   * - S1
+     - b's dark read right after a's full-scale read sat 0.60 to 0.62 mV above its first dark read
+       at ss with VREF through 1 kohm (0.02 mV with 10 ohm), over the 0.5 mV left for hold
+       coupling. At tt, 0.37 of 0.52 mV is a's doing, through b's pd reset level.
+     - moderate
+     - None yet. The path is not confirmed (b's vrst, made from VREF, is the likely one); the bench
+       prints the move as cross_after_mv, which no row judges.
+     - pair bench's cross_after_mv; doc/pair_records.md
+   * - S2
+     - cross_mv takes b's read during a's full-scale read against b's first dark read, so it carries
+       b's own read-to-read change (+0.22 mV at tt with a dark), which hid a's -0.19 mV at tt.
+     - moderate
+     - None in CI. A reference run with a dark separates the two, at a second pair run a row.
+     - pair_cross

@@ -146,6 +146,7 @@ Both commands install the Python packages of `requirements.txt` and draw every b
 | `make crossings` | each block's shortest bench at the four crossings that no locked corner pairs | `doc/crossings.md` (generated) |
 | `make ripple-phases` | calibration and reads under 100 mV p-p ripple on vdda at eight phases and three corners | printed; the last run is in `doc/design-notes.md` |
 | `make reference-range` | the channel without mismatch and with the eight seeds, VREF through 10 ohm and 1 kohm, at every corner | `doc/reference_range.md` (generated) |
+| `make pair-records` | the pair without mismatch and with the eight seeds, VREF through 10 ohm and 1 kohm, at every corner | `doc/pair_records.md` (generated) |
 | `make forced-offset` | the channel with about 30 mV of buffer offset planted in a copy of the tree | printed |
 | `make model-records` | model bench at every corner, mismatch-free and with 20 seeds, then 1,000 mismatch draws a corner and the linearity in 1 mV steps on the model | `doc/model_records.md` (generated) |
 | `make model-params` | model bench at tt; its parameters feed the logic's bench | `model/params/tt.txt` (generated) |

@@ -389,6 +389,57 @@ at 62.5 ns). No row of CI runs that combination.
   flow makes its own tracks. The kit has no Liberty at 1.08 V and -40 C, so the slow corner is timed
   at 1.08 V and 125 C and the fast one at 1.32 V and -40 C; this stays listed in signoff/pending.
 
+## Two channels sharing VREF
+
+`ip/petal_pair.spice` places two petal_channel macros (a and b) on one VREF line, with vdda, vddl,
+vss and the row lines shared and an estimated 0.2 pF of line between them. Each half keeps its own
+pd, out, bias, DAC, comparator and logic. `rtl/petal_pair_cal.sv` runs two petal_cal on one clock
+and reset, and its codes leave as code_a and code_b, because trim_a and trim_b name the buffer's
+folding nodes. The pair bench (`benches/pair.spice`) includes the channel bench's blocks, VREF
+source, supplies, clock, reset and read timing, calibrates both halves from one release, and then
+reads dark in both, full scale in a with b dark, and dark in both again, each out into 5 pF.
+
+The rows of our own run at ss, where the channel reads worst, with two mismatch seeds at each end
+of VREF's source and once without mismatch with b released a clock late. Without mismatch a and b
+are one netlist under one stimulus, and their dark levels differ by 0.016 mV at tt, which is the
+solver's tolerance. Figures from `signoff sim signoff/petal.toml pair --corner ss -j 1` (configured
+netlists, every block extracted), in mV and us:
+
+| VREF source | run | resid a | resid b | dark a - b | cross | b after a's full scale | final code | codes a, b |
+|---|---|---|---|---|---|---|---|---|
+| 10 ohm | seed 1 | 0.20 | 0.57 | -0.37 | 0.01 | -0.02 | 2.95 | 28, 31 |
+| 10 ohm | seed 2 | 0.05 | 0.22 | 0.27 | 0.01 | 0.00 | 2.95 | 29, 31 |
+| 1 kohm | seed 1 | 0.09 | 0.44 | -0.35 | -0.11 | 0.62 | 2.95 | 28, 31 |
+| 1 kohm | seed 2 | 0.05 | 0.34 | 0.29 | -0.10 | 0.61 | 2.95 | 29, 31 |
+| 1 kohm | b a clock late, no mismatch | 0.99 | 0.97 | -0.02 | -0.11 | 0.60 | 2.85 | 31, 31 |
+
+Each run took 182 to 232 s with one job, so the eight pair rows add five runs and about 17.5
+CPU-minutes to CI. `make pair-records` runs every corner with eight seeds (`doc/pair_records.md`).
+
+- **signoff refused the late release as a `.if` in the deck.** The first deck chose between the
+  .vvp of petal_pair_cal and a late copy with `.if (late == 1)`, which ngspice honours, but
+  signoff looks for a row's parameter only in element values and braces, and stopped the late rows
+  because the deck "never uses {late}". The bench now runs petal_pair_cal inside a harness of its
+  own (`benches/petal_pair_bench.sv`, built by `make rtl`) with a `late` input from `{late*vddl}`.
+  With late low both halves come from one petal_pair_cal; with late high b comes from a second copy
+  whose reset release passes one more flop. petal_pair_cal itself has no such switch.
+- **b's dark read after a's full-scale read moved 0.6 mV with VREF through 1 kohm.** At ss it was
+  0.60 to 0.62 mV above b's first dark read with 1 kohm and 0.02 mV with 10 ohm, and 0.52 mV at tt
+  without mismatch. A copy of the tt run with a's photocurrent removed (the run folder's deck run by
+  hand) gives the part that a causes: 0.37 mV. In the full-scale read b's pd came out of its reset
+  0.2 mV lower than with a dark, and 0.14 mV higher in the next read, while the row lines differed
+  by under 2 mV. Meanwhile a's column, falling under the bench's light
+  (0.95 V in 400 ns, row selected, clamp closed), pulled the VREF pin down by up to 7.5 mV through
+  the 1 kohm, and the full-scale hold lifted it by 27 mV when a's clamp closed again. b's vrst is
+  made from VREF, which would explain this, but vrst was not saved and the path is not confirmed.
+  No row judges this read (pair_cross takes only the read during a's full-scale read), and it is
+  over the 0.5 mV that the residual budget leaves for hold coupling. It is open.
+- **cross_mv carries b's own read-to-read change.** With a kept dark, b's dark reads at tt moved by
+  +0.22 mV from the first to the second and by -0.07 mV from the second to the third, the same in
+  both halves. cross_mv, b's read during a's full-scale read less b's first dark read, therefore
+  read +0.03 mV at tt, where a alone moved b by -0.19 mV. A reference run with a dark would separate
+  the two at the cost of a second pair run a row, which CI does not run.
+
 ## Open points
 
 - **Comparator noise under mismatch.** In the seeded model bench runs of `make model-records` the
