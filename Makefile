@@ -173,8 +173,8 @@ reference-range: deps rtl layout
 
 # OUTSIDE CI: PAIR RECORDS
 # The pair without mismatch and with the eight seeds, at every corner and both ends of VREF's
-# source, b released with a; late=0 turns the late rows into the runs without mismatch. A pair run
-# takes about 3.5 CPU-minutes at tt, so the 54 runs go two at a time unless PAIR_JOBS says
+# source, b released with a; late=0 turns the late rows into the runs without mismatch. The 54
+# runs of about 3.5 CPU-minutes each go two at a time on a shared machine unless PAIR_JOBS says
 # otherwise. A failing run is recorded too, as in reference-range.
 PAIR_JOBS ?= 2
 

@@ -336,8 +336,11 @@ README's results unless a line says otherwise.
        prints the move as cross_after_mv, which no row judges.
      - pair bench's cross_after_mv; doc/pair_records.md
    * - S2
-     - cross_mv takes b's read during a's full-scale read against b's first dark read, so it carries
-       b's own read-to-read change (+0.22 mV at tt with a dark), which hid a's -0.19 mV at tt.
+     - cross_mv takes b's read during a's full-scale read against b's first dark read, which
+       carries the set-up read's mark: that reset started 15 mV low and left pd 0.34 mV high, so
+       the first dark read sits about 0.2 mV under later ones (tt, a dark). It hid a's -0.19 mV at
+       tt.
      - moderate
-     - None in CI. A reference run with a dark separates the two, at a second pair run a row.
+     - None yet. A second set-up read removes the mark at about a tenth more time a run; the
+       channel bench's dark read carries it too.
      - pair_cross

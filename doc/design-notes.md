@@ -434,11 +434,15 @@ CPU-minutes to CI. `make pair-records` runs every corner with eight seeds (`doc/
   made from VREF, which would explain this, but vrst was not saved and the path is not confirmed.
   No row judges this read (pair_cross takes only the read during a's full-scale read), and it is
   over the 0.5 mV that the residual budget leaves for hold coupling. It is open.
-- **cross_mv carries b's own read-to-read change.** With a kept dark, b's dark reads at tt moved by
-  +0.22 mV from the first to the second and by -0.07 mV from the second to the third, the same in
-  both halves. cross_mv, b's read during a's full-scale read less b's first dark read, therefore
-  read +0.03 mV at tt, where a alone moved b by -0.19 mV. A reference run with a dark would separate
-  the two at the cost of a second pair run a row, which CI does not run.
+- **cross_mv carries the set-up read's mark on b's first dark read.** With a kept dark, b's dark
+  reads at tt came out at -0.07, +0.15 and +0.08 mV, the same in both halves. The first dark read's
+  signal level is what the set-up read's reset left, and that reset started from the power-up
+  reset's level 15 mV lower and left pd 0.34 mV above the level of every later reset. pd's swing
+  between clamp and sample was therefore -0.12 mV in the first dark read and +0.21 and +0.22 mV in
+  the next two. cross_mv, b's read during a's full-scale read less b's first dark read, read
+  +0.03 mV at tt, where a alone moved b by -0.19 mV. A second set-up read would remove the mark at
+  about a tenth more time a run, but the pair bench keeps the channel bench's length, so this is
+  open. The channel bench's dark read carries the same mark.
 
 ## Open points
 
