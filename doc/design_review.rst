@@ -336,11 +336,10 @@ README's results unless a line says otherwise.
        prints the move as cross_after_mv, which no row judges.
      - pair bench's cross_after_mv; doc/pair_records.md
    * - S2
-     - cross_mv takes b's read during a's full-scale read against b's first dark read, which
-       carries the set-up read's mark: that reset started 15 mV low and left pd 0.34 mV high, so
-       the first dark read sits about 0.2 mV under later ones (tt, a dark). It hid a's -0.19 mV at
-       tt.
+     - cross_mv takes b's read during a's full-scale read against b's first dark read, whose signal
+       level the set-up read's reset left 0.34 mV above every later reset's (tt, VREF through
+       1 kohm, a dark), so that read sits about 0.2 mV under later ones. It hid a's -0.19 mV at tt.
      - moderate
-     - None yet. A second set-up read removes the mark at about a tenth more time a run; the
-       channel bench's dark read carries it too.
+     - None yet, and the cause is not found. A second set-up read would show whether it is the
+       set-up read, at about a tenth more time a run.
      - pair_cross

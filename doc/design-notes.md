@@ -434,15 +434,16 @@ CPU-minutes to CI. `make pair-records` runs every corner with eight seeds (`doc/
   made from VREF, which would explain this, but vrst was not saved and the path is not confirmed.
   No row judges this read (pair_cross takes only the read during a's full-scale read), and it is
   over the 0.5 mV that the residual budget leaves for hold coupling. It is open.
-- **cross_mv carries the set-up read's mark on b's first dark read.** With a kept dark, b's dark
-  reads at tt came out at -0.07, +0.15 and +0.08 mV, the same in both halves. The first dark read's
-  signal level is what the set-up read's reset left, and that reset started from the power-up
-  reset's level 15 mV lower and left pd 0.34 mV above the level of every later reset. pd's swing
-  between clamp and sample was therefore -0.12 mV in the first dark read and +0.21 and +0.22 mV in
-  the next two. cross_mv, b's read during a's full-scale read less b's first dark read, read
-  +0.03 mV at tt, where a alone moved b by -0.19 mV. A second set-up read would remove the mark at
-  about a tenth more time a run, but the pair bench keeps the channel bench's length, so this is
-  open. The channel bench's dark read carries the same mark.
+- **cross_mv carries a mark on b's first dark read.** With a kept dark and VREF through 1 kohm, b's
+  dark reads at tt came out at -0.07, +0.15 and +0.08 mV, the same in both halves. The first dark
+  read's signal level is what the set-up read's reset left, and that was 0.34 mV above the level of
+  every later reset, so pd's swing between clamp and sample was -0.12 mV in the first dark read
+  and +0.21 and +0.22 mV in the next two. cross_mv, b's read during a's full-scale read less b's
+  first dark read, read +0.03 mV at tt, where a alone moved b by -0.19 mV. With VREF through
+  10 ohm cross_mv stays within 0.02 mV at tt and ss, so the mark, like the move above, comes with
+  the 1 kohm source. Its cause is not found. A second set-up read would tell, at about a tenth more
+  time a run, but the pair bench keeps the channel bench's length, so this is open. The channel
+  bench's dark read would carry the same mark.
 
 ## Open points
 
