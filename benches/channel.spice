@@ -2,19 +2,11 @@ petal channel: start-up calibration through petal_cal, then a dark, a full-scale
 
 .include channel_parts.inc
 
-.param t_valid=1.1u t_rstn={t_valid+6u} t_ripple={t_rstn-1u}
 .param t_first=11.2u cpd=20f
 * reads=2 stops after the dark read; 4 adds the full-scale read and a dark read after it
 .param reads=2
 
-* SUPPLIES FROM 0 V
-* ripple is a square wave on vdda, peak to peak, on the clock's 100 ns grid from 1 us before the
-* reset release, rising ripple_delay after a falling clock edge, and it goes on through the reads.
-* At 0 it is one flat pulse, so that its edges cost no time steps.
-.param ripple=0 ripple_delay=0
-vddaramp vdda_ramp 0 pwl(0 0 0.1u 0 {t_valid} {vdd})
-vripple vdda vdda_ramp pulse({-ripple/2} {ripple/2} {t_ripple+ripple_delay} 1n 1n 49n 100n {ripple > 0 ? 0 : 1})
-vddl vddl 0 pwl(0 0 0.1u 0 {t_valid} {vddl})
+.include power_up.inc
 
 * READS AFTER CALIBRATION
 * A set-up read, a dark read, a full-scale read and a dark read again. pd starts from 0 V. The
@@ -31,7 +23,7 @@ vlight light 0 pulse(0 1 {t_first+read_period+t_deselect} 1n 1n 399n 10u)
 bphoto pd 0 i={cpd*0.95/0.4u}*v(light)
 cpd pd 0 {cpd}
 
-* CLOCK, RESET AND CALIBRATION LOGIC
+* CALIBRATION LOGIC
 .include cal_logic.inc
 aout [d_clamp d_sample d_swap d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal_done d_cal_sat]
 + [clamp_l sample_l swap_l cmpclk_l t5_l t4_l t3_l t2_l t1_l t0_l cal_done cal_sat] from_logic

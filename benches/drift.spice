@@ -2,19 +2,16 @@ petal channel drift: a calibration, or a dark read with a code held
 
 .include channel_parts.inc
 
-.param t_valid=1.1u t_rstn={t_valid+6u}
 .param t_first=11.2u cpd=20f
 
-* SUPPLIES FROM 0 V
-vddaramp vdda 0 pwl(0 0 0.1u 0 {t_valid} {vdd})
-vddl vddl 0 pwl(0 0 0.1u 0 {t_valid} {vddl})
+.include power_up.inc
 
 * A SET-UP READ AND A DARK READ
 .include read_cycle.inc
 .param wake_at={t_rstn-1u} selects=2
 cpd pd 0 {cpd}
 
-* CLOCK, RESET AND CALIBRATION LOGIC
+* CALIBRATION LOGIC
 .include cal_logic.inc
 aout [d_clamp d_sample d_swap d_cmpclk d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_cal_done d_cal_sat]
 + [clamp_l sample_l swap_l cmpclk_l t5_c t4_c t3_c t2_c t1_c t0_c cal_done cal_sat] from_logic

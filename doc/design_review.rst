@@ -6,9 +6,9 @@ specification and recomputing its budgets without simulation. A second reading a
 R5. The cases 11 to 17 were found in the first cut of the channel, by reading every block and bench
 and by re-running some of them, D1 and D2 while the core was drawn, and M1 to M7 while the model,
 the logic's bench and its flow were built and CI was brought within its budget. The cases 18 to 27
-came from a review of the drawn core, the model, the logic and the flow (those not listed here
-belong to the pair, which is not built yet), E1 to E4 were found while the rest of the channel was
-drawn, and T1 to T4 while it was drawn as one macro. Each case that held
+came from a review of the drawn core, the model, the logic and the flow, E1 to E4 were found while the rest of the channel
+was drawn, and T1 to T4 while it was drawn as one macro. P3, P5 and P6 come from the review of the
+plan for the pair, and S1 and S2 were found while the pair was built. Each case that held
 is listed with its fix and the test or run that covers it. Figures are from the run named in the
 README's results unless a line says otherwise.
 
@@ -347,3 +347,40 @@ README's results unless a line says otherwise.
      - col is a pin, with the array's 2 pF in the benches; wire loads are petal_wire instances,
        empty for LVS.
      - petal_channel lvs; channel bench
+   * - P3
+     - Nominal pair runs prove nothing about the halves, since a and b are then one netlist under
+       one stimulus, and pair runs at every corner would take CI over its CPU budget.
+     - serious
+     - CI runs the pair at ss with two mismatch seeds at each end of VREF's source and once with b
+       released late, five runs and about 17.5 CPU-minutes; every corner with eight seeds is
+       `make pair-records`.
+     - pair_residual, pair_dark_difference, pair_cross, pair_cal_time; doc/pair_records.md
+   * - P5
+     - A release near a clock edge can start b a cycle after a, so a's strobes fall on b's trim
+       switching.
+     - moderate
+     - The pair bench's harness releases b one flop late when late = 1; petal_pair_cal keeps one
+       reset.
+     - pair_late_residual, pair_late_dark_difference, pair_late_cross, pair_late_cal_time;
+       tests/test_logic.py
+   * - P6
+     - The pair's codes named trim_a and trim_b would clash with the buffer's folding nodes.
+     - minor
+     - code_a and code_b in petal_pair_cal and petal_pair.
+     - rtl/petal_pair_cal.sv, ip/petal_pair.spice
+   * - S1
+     - b's dark read right after a's full-scale read sat 0.60 to 0.62 mV above its first dark read
+       at ss with VREF through 1 kohm (0.02 mV with 10 ohm), over the 0.5 mV left for hold
+       coupling. At tt, 0.37 of 0.52 mV is a's doing, through b's pd reset level.
+     - moderate
+     - None yet. The path is not confirmed (b's vrst, made from VREF, is the likely one); the bench
+       prints the move as cross_after_mv, which no row judges.
+     - pair bench's cross_after_mv; doc/pair_records.md
+   * - S2
+     - cross_mv takes b's read during a's full-scale read against b's first dark read, whose signal
+       level the set-up read's reset left 0.34 mV above every later reset's (tt, VREF through
+       1 kohm, a dark), so that read sits about 0.2 mV under later ones. It hid a's -0.19 mV at tt.
+     - moderate
+     - None yet, and the cause is not found. A second set-up read would show whether it is the
+       set-up read, at about a tenth more time a run.
+     - pair_cross
