@@ -270,6 +270,15 @@ README's results unless a line says otherwise.
        worst of the three. The loop gain falls from 80 to 56 dB at the ends, and the phase margin
        and settling barely move.
      - buffer_stability, settling; tests/test_settle.py (worst code in both orders)
+   * - 24
+     - The model's mismatch draws varied the comparator's offsets, the buffer's offset and the trim
+       step's scale only: no DAC steps code by code and no coupling of hold to the trim bits.
+     - moderate
+     - Each draw takes six bit weights from the seeded DAC runs' fitted weights; hold_trim, hold's
+       step for each bit with the sample open, comes from a whole-channel deck of the model bench
+       (240 uV for bit 5 at tt, about 0.5% of the bit at OUT) and kicks hold in the model's CDS. The
+       model's comparator deck has the reference filter and strobes every 200 ns.
+     - make model-records (doc/model_records.md); tests/test_model.py, tests/test_meas_model_params.py
    * - 25
      - Four decks included the kit's standard-cell netlist by a path of this machine.
      - minor

@@ -608,6 +608,49 @@ CPU-minutes to CI. `make pair-records` runs every corner with eight seeds (`doc/
   time a run, but the pair bench keeps the channel bench's length, so this is open. The channel
   bench's dark read would carry the same mark.
 
+## Temperature after calibration
+
+The drift bench (`meas/drift_bench.py`, `benches/drift.spice`, `make drift`) calibrates the channel
+at 27 C at each corner's process and supplies, then reads dark with that code held at -40, 27 and
+105 C. ngspice holds one temperature a run, so each is its own run of the same deck with the
+header's `.temp` set, and the same deck keeps the mismatch draw the same. With the code held, the
+logic still runs its sequence, so the switches, the swap and the comparator's clock move on the same
+edges as in the calibration; only the trim bits come from the code.
+
+- **The logic can't run twice in one ngspice process.** A second `run` after `alter` stopped with
+  "This VVP simulation has already run and can not be reused" from d_cosim. Each temperature is a
+  process of its own, which the bench starts itself under signoff's header and netlist.
+- **The held code at -40 C stopped with "timestep too small".** The first hold drove the trim bits
+  from `v(vddl)` times the bit, so they rose with vddl during the supply ramp, where the logic's
+  bridge holds them at the full vddl from the start. The held bits now take the bridge's own levels.
+- **The held read repeats the calibration's read.** At 27 C the held read and the calibration's own
+  read differ by 0.005 mV at most over the 27 runs (the hold check of `doc/drift.md`), so both draw
+  the same mismatch.
+
+In `make drift CORES=3` on 0cf98da (every block extracted, the channel without the macro's wire
+loads), no run moved more than 0.45 mV from its calibrated offset between -40 and 105 C (ss, seed 8),
+and the largest offset was 1.41 mV (ss, seed 3, 105 C). The channel therefore stays within 3 mV over
+the whole temperature range after one calibration at 27 C.
+
+## Model draws and CI's time
+
+- **Hold's coupling to the trim.** The model bench's new whole-channel deck (`benches/model/hold_trim.spice`)
+  flips each trim bit with clamp and sample open. hold follows each bit by about 0.5% of the bit's
+  step at OUT (240 uV for bit 5 at tt), through the buffer's input pair, and the coupling is binary
+  weighted like the bits. It is there only while hold floats, so calibration sees it and the reads do
+  not; the model now carries it as hold_trim.
+- **DAC steps in the draws.** Each seed's 64 DAC levels are fitted with six bit weights, and each draw
+  takes each bit's departure from the nominal weight (at the seed's own step) from the seeds' spread.
+  The fit leaves any non-binary part out. Draws are independent, so correlations between blocks are
+  not carried.
+- **The model's comparator now sees the channel's reference filter** (1 kohm and 5 pF at the pin,
+  1.4 kohm of rsil into 5 pF at the input) and is strobed every 200 ns as petal_cal does. At tt its
+  offset is 0.149 mV and the part that the swap leaves 0.079 mV.
+- **CPU time by bench.** signoff reports wall seconds a check, not CPU. `.ci/bench_cpu.py` runs
+  `make test` and samples /proc every half second, charging each process's CPU time to the run
+  folder it works in. A process shorter than the interval is missed, so the table is a lower bound;
+  the total that `.ci/run` prints comes from the shell's `times` and counts every process.
+
 ## Open points
 
 - **Comparator noise under mismatch.** In the seeded model bench runs of `make model-records` the
