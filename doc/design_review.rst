@@ -328,9 +328,10 @@ README's results unless a line says otherwise.
      - code_a and code_b in petal_pair_cal and petal_pair.
      - rtl/petal_pair_cal.sv, ip/petal_pair.spice
    * - S1
-     - b's dark read right after a's full-scale read sat 0.60 to 0.62 mV above its first dark read
-       at ss with VREF through 1 kohm (0.02 mV with 10 ohm), over the 0.5 mV left for hold
-       coupling. At tt, 0.37 of 0.52 mV is a's doing, through b's pd reset level.
+     - b's dark read right after a's full-scale read sat up to 0.63 mV above its first dark read
+       with VREF through 1 kohm (tt, ss and ff, eight seeds; under 0.035 mV with 10 ohm), over the
+       0.5 mV left for hold coupling. At tt, 0.37 of 0.52 mV is a's doing, through b's pd reset
+       level.
      - moderate
      - None yet. The path is not confirmed (b's vrst, made from VREF, is the likely one); the bench
        prints the move as cross_after_mv, which no row judges.

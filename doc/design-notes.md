@@ -414,7 +414,14 @@ netlists, every block extracted), in mV and us:
 | 1 kohm | b a clock late, no mismatch | 0.99 | 0.97 | -0.02 | -0.11 | 0.60 | 2.85 | 31, 31 |
 
 Each run took 182 to 232 s with one job, so the eight pair rows add five runs and about 17.5
-CPU-minutes to CI. `make pair-records` runs every corner with eight seeds (`doc/pair_records.md`).
+CPU-minutes to CI.
+
+`make pair-records`, run once on the bench of 8d923e9 (54 runs two at a time, about 85 minutes),
+gave figures in every run, and none is over a row's limit (`doc/pair_records.md`). Over the three
+corners, both source ends and the eight seeds the larger residual was at most 1.01 mV, the dark
+levels of a and b differed by -1.15 to +1.24 mV, cross_mv lay within 0.015 mV with 10 ohm and
+between -0.14 and +0.18 mV with 1 kohm, and the later final code came at most 2.95 us after the
+release.
 
 - **signoff refused the late release as a `.if` in the deck.** The first deck chose between the
   .vvp of petal_pair_cal and a late copy with `.if (late == 1)`, which ngspice honours, but
@@ -423,9 +430,10 @@ CPU-minutes to CI. `make pair-records` runs every corner with eight seeds (`doc/
   own (`benches/petal_pair_bench.sv`, built by `make rtl`) with a `late` input from `{late*vddl}`.
   With late low both halves come from one petal_pair_cal; with late high b comes from a second copy
   whose reset release passes one more flop. petal_pair_cal itself has no such switch.
-- **b's dark read after a's full-scale read moved 0.6 mV with VREF through 1 kohm.** At ss it was
-  0.60 to 0.62 mV above b's first dark read with 1 kohm and 0.02 mV with 10 ohm, and 0.52 mV at tt
-  without mismatch. A copy of the tt run with a's photocurrent removed (the run folder's deck run by
+- **b's dark read after a's full-scale read moved 0.6 mV with VREF through 1 kohm.** Against b's
+  first dark read it moved 0.33 to 0.63 mV at tt, 0.50 to 0.63 mV at ss and 0.22 to 0.61 mV at ff
+  with 1 kohm, and under 0.035 mV with 10 ohm (`make pair-records`); 0.52 mV at tt without
+  mismatch. A copy of the tt run with a's photocurrent removed (the run folder's deck run by
   hand) gives the part that a causes: 0.37 mV. In the full-scale read b's pd came out of its reset
   0.2 mV lower than with a dark, and 0.14 mV higher in the next read, while the row lines differed
   by under 2 mV. Meanwhile a's column, falling under the bench's light
