@@ -394,3 +394,11 @@ README's results unless a line says otherwise.
      - None yet, and the cause is not found. A second set-up read would show whether it is the
        set-up read, at about a tenth more time a run.
      - pair_cross
+   * - S3
+     - In the model's record of 1,000 pairs of mismatch draws a corner, one pair at tt read its halves'
+       dark levels 3.07 mV apart (worst 2.68 mV at ss and 2.49 mV at ff), over the pair rows' 3 mV,
+       while each half was within 3 mV. Opposite residuals of the two halves add.
+     - moderate
+     - None yet. It stays in signoff/pending (pair-dark-difference-model). A finer last trim step, or
+       a common reference level for both halves' calibration, would narrow it.
+     - make model-records (doc/model_records.md)

@@ -11,7 +11,10 @@ second run, and the rounded mean of the two codes cancels the comparator's own o
 The channel is hand-written SPICE on sg13_hv devices, rsil and cap_cmim (`ip/`). The calibration
 logic is synthesisable SystemVerilog (`rtl/petal_cal.sv`) and closes the loop in ngspice through
 d_cosim on Icarus. Every analog block is drawn in Magic, one script a block (`layout/`), and every
-bench simulates the blocks from their extracted layouts. A real-number SystemVerilog model of the channel
+bench simulates the blocks from their extracted layouts. The channel is also drawn as one macro with
+its LEF abstract (`layout/petal_channel.tcl`), for a sensor team's flow to place beside its logic,
+and `petal_pair` puts two channels on one VREF line as the two halves of a split array. A
+real-number SystemVerilog model of the channel
 (`model/petal_channel.sv`), with `petal_cal` in its loop, takes its parameters from block runs at
 each corner and carries the records too long for CI. The datasheet is `doc/datasheet.md`.
 
@@ -29,6 +32,20 @@ each corner and carries the records too long for CI. The datasheet is `doc/datas
                 1.4 kohm of rsil into its own 5 pF
  petal_lsup x10 vddl to vdda for clamp, sample, swap, comparator clock and the six trim bits
  petal_cal      SystemVerilog at vddl: synchroniser, dark sample, run A, run B, mean
+```
+
+The macro `petal_channel` (564.5 x 535 um) has its analog pins on the top edge (row_sel, pd,
+row_rst_n, col, vref, out, on Metal3) and its logic pins on the bottom edge (vddl, clamp, sample,
+t0 to t5, swap, cmpclk and cmp, on Metal2 and Metal3), with vss and vdda in straps on Metal4 and
+Metal5. `petal_pair` is two such macros on one VREF line, each with its own petal_cal
+(`rtl/petal_pair_cal.sv`, codes code_a and code_b), calibrating on the same clock edges.
+
+```
+          VREF (0 to 1 kohm)
+              |
+   pd_a --[petal_channel a]-- out_a (5 pF)      pd_b --[petal_channel b]-- out_b (5 pF)
+              |  clamp, sample, swap, cmpclk, t0..t5, cmp            |
+          [petal_cal a] ---- clk, rst_n, rd_clamp, rd_sample ---- [petal_cal b]
 ```
 
 ## Results
@@ -148,7 +165,9 @@ Both commands install the Python packages of `requirements.txt` and draw every b
 | `make reference-range` | the channel without mismatch and with the eight seeds, VREF through 10 ohm and 1 kohm, at every corner | `doc/reference_range.md` (generated) |
 | `make pair-records` | the pair without mismatch and with the eight seeds, VREF through 10 ohm and 1 kohm, at every corner | `doc/pair_records.md` (generated) |
 | `make forced-offset` | the channel with about 30 mV of buffer offset planted in a copy of the tree | printed |
-| `make model-records` | model bench at every corner, mismatch-free and with 20 seeds, then 1,000 mismatch draws a corner and the linearity in 1 mV steps on the model | `doc/model_records.md` (generated) |
+| `make drift` | the channel calibrated at 27 C and read with its code held at -40, 27 and 105 C, every corner, without mismatch and with the eight seeds | `doc/drift.md`, `doc/drift.png` (generated) |
+| `make model-records` | model bench at every corner, mismatch-free and with 20 seeds, then 1,000 pairs of mismatch draws a corner and the linearity in 1 mV steps on the model | `doc/model_records.md` (generated) |
+| `make wire-loads` | the capacitance of the channel's top-level nets from the drawn macro's extraction, less the blocks' own | the wire-load section of `ip/petal_channel.spice` (generated) |
 | `make model-params` | model bench at tt; its parameters feed the logic's bench | `model/params/tt.txt` (generated) |
 | `make logic-test` | the logic's self-checking bench around the model in Icarus and Verilator, and the reset test, which CI runs as signoff's logic bench | printed |
 | `make datasheet RUN=...` | the electrical table and the curves from a sign-off run | `doc/datasheet.md` table, `doc/*.png` |
@@ -223,6 +242,21 @@ configured, including the kit's buffers, which come from the kit's own layout.
 | petal_bias | 297.1 x 165.3 um | the 201 rsil segments in one row with the three ratio resistors' centroids together; OTA pair ABBA, 8 to 1 mirror and the DAC diode with vrst's sink interleaved |
 
 A picture of each block is `doc/layout_BLOCK.png`, made by `layout/png.py` from its GDS.
+
+`layout/petal_channel.tcl` draws the channel as one macro of 564.5 x 535 um from the blocks' GDS,
+wired by hand: the ten level shifters in a row along the logic edge, each output rising to a Metal5
+track of its own; the buffer turned over so that hold arrives from above on TopMetal2 and the trim
+lines from below, so that no clock or trim line crosses hold or x; the reference filter's five rsil
+segments and five MIM units beside the comparator; the vref decoupling at the lower left. It writes
+`build/layout/petal_channel.lef` (pins on their metal, the rest as obstructions). Its configuration
+(`signoff/petal_channel.toml`) runs DRC, LVS of the whole channel against `ip/petal_channel.spice`,
+signoff's lef check and the channel's residual on the whole extracted macro at tt, ss and ff.
+`signoff/petal.toml` lists the leaves only, since a listed parent hides its children's layouts, so
+the top's nets carry wire loads in `ip/petal_channel.spice` (`petal_wire`, empty for LVS) taken from
+the macro's extraction less the blocks' own (`make wire-loads`). A coupling of 0.01 fF or more to a
+switching line stays a coupling to that line.
+
+![petal_channel macro](doc/layout_petal_channel.png)
 
 ## Folders
 

@@ -25,6 +25,7 @@ The IP is `petal_channel` together with `petal_cal`.
 | pin | direction | domain | function |
 |---|---|---|---|
 | `pd` | analog | vdda | photodiode node of the pixel, where the photodiode connects, reset to vrst by the pixel's PMOS |
+| `col` | analog | vdda | the column line, where the array's own wire (about 2 pF for a full-height column) connects |
 | `row_rst_n` | input | vdda | pixel reset from the sensor's row driver, low resets |
 | `row_sel` | input | vdda | row select from the sensor's row driver, high puts the pixel on the column |
 | `vref` | analog input | vdda | shared reference at 1.5 V, from a source of 0 to 1 kohm; 5 pF of cap_cmim on the pin, and the comparator's reference through 1.4 kohm of rsil into its own 5 pF |
@@ -205,6 +206,42 @@ Own rows:
 | `logic_gate_level` | Failures of the self-checking bench around the model with petal_cal as its routed netlist, Icarus | 0 max | 0 | 0 | 0 |  | configured | none | clean CI run of f63151d |
 <!-- end of electrical table -->
 
+## Temperature after calibration
+
+The channel calibrates at every release of `rst_n` and then holds its code. `make drift`
+calibrates at 27 C at each corner's process and supplies, then reads dark with that code held at
+-40, 27 and 105 C, without mismatch and with the eight seeds (`doc/drift.md`, every block extracted,
+VREF through 1 kohm, run on 0cf98da, whose channel has no wire loads on its top-level nets yet).
+
+| corner | largest offset at -40 C | at 27 C | at 105 C | largest move from the calibrated offset |
+|---|---|---|---|---|
+| tt | 0.90 mV | 0.82 mV | 0.74 mV | 0.34 mV |
+| ss | 1.33 mV | 1.32 mV | 1.41 mV | 0.45 mV |
+| ff | 1.20 mV | 0.98 mV | 0.91 mV | 0.35 mV |
+
+Every run stays within the 3 mV residual from -40 to 105 C after one calibration at 27 C, so a
+change of die temperature alone does not call for a new calibration. The channel must be calibrated
+again after each power-up and after any change of VREF, of the load on OUT or of the supplies
+outside their ranges, since the code is held in petal_cal's flops and trims the offset of that
+operating point only.
+
+![Offset against temperature](drift.png)
+
+## Two channels sharing VREF
+
+`petal_pair` (`ip/petal_pair.spice`, logic `rtl/petal_pair_cal.sv`) is two channels a and b on one
+VREF line, as the halves of a split array, with vdda, vddl, vss, the clock, `rst_n`, the row lines
+and the column timing shared, and each half's pd, col, out, codes (`code_a[5:0]`, `code_b[5:0]`),
+`cal_done` and `cal_sat` its own. Both calibrate on the same clock edges. The pair bench reads dark in
+both, full scale in a with b dark, and dark in both again.
+
+`make pair-records` ran every corner, both ends of VREF's source and the eight seeds
+(`doc/pair_records.md`, made on the channel of 0cf98da): every run met the pair's rows, with
+residuals up to 1.01 mV, dark levels of the two halves within 1.24 mV of each other and b's dark
+read moving by 0.18 mV at most while a read full scale. b's dark read right after a's full-scale
+read moved by 0.22 to 0.63 mV with VREF through 1 kohm (under 0.03 mV through 10 ohm); no row
+judges that read, and its cause is not yet found (`doc/design-notes.md`).
+
 ## Model, logic and flow
 
 The real-number model `model/petal_channel.sv` holds the channel's equations and `petal_cal`
@@ -283,7 +320,7 @@ OUT's shift from code 32 against the trim code at tt, from the model bench's DAC
 ## Layout
 
 Every block is drawn in Magic by its own script in `layout/`. Sizes are the bounding boxes of the
-GDS that the same commit builds. The blocks are not yet placed together as one macro.
+GDS that the same commit builds.
 
 | block | size | picture |
 |---|---|---|
@@ -296,3 +333,31 @@ GDS that the same commit builds. The blocks are not yet placed together as one m
 | petal_cmp | 65.3 x 29.0 um | `layout_petal_cmp.png` |
 | petal_lsup | 16.2 x 9.5 um | `layout_petal_lsup.png` |
 | petal_bias | 297.1 x 165.3 um | `layout_petal_bias.png` |
+
+### The channel macro
+
+`petal_channel` is one macro of 564.5 x 535 um (LEF origin at -1.5, 0), drawn by
+`layout/petal_channel.tcl` from the blocks' GDS and written with its LEF abstract to
+`build/layout/petal_channel.lef`. Its analog pins sit on the top edge and its logic pins on the
+bottom edge, each ending on the edge.
+
+| pin | side | position (um) | layer |
+|---|---|---|---|
+| row_sel | top | x 45 | Metal3 |
+| pd | top | x 52.5 | Metal3 |
+| row_rst_n | top | x 58.5 | Metal3 |
+| col | top | x 62 | Metal3 |
+| vref | top | x 396 | Metal3 |
+| out | top | x 468 | Metal3 |
+| vss | top strap, down both sides | | Metal4 |
+| vdda | top strap, down both sides | | Metal5 |
+| vddl | bottom | x 294 | Metal2 |
+| clamp, sample, t0 to t5, swap, cmpclk | bottom | x 298.4 + 24 i, in that order | Metal3 |
+| cmp | bottom | x 553 | Metal3 |
+
+The largest wire loads of its top-level nets are on vref (87 fF), vref_cmp (38 fF), out (26 fF),
+vbn (26 fF), lsf (17 fF) and hold (10 fF), and no switching line couples 0.01 fF or more to hold
+or x (`make layout` at 84f236e, `make wire-loads`).
+
+![petal_channel macro](layout_petal_channel.png)
+
