@@ -50,53 +50,56 @@ Metal5. `petal_pair` is two such macros on one VREF line, each with its own peta
 
 ## Results
 
-Figures below come from the CI run of `make test` on a clean clone of commit f63151d, with an empty
-HOME (`signoff run` on each configuration). It took 111.0 CPU-minutes and 30 minutes on 8 cores with
-four runs at a time, against CI's budget of 150 CPU-minutes, and ended SIGNOFF PASS for all ten
-configurations: `signoff/petal.toml` and one for each drawn block. Two clean-clone runs of the
-commits before it, with VREF's default source at 10 ohm, also ended SIGNOFF PASS on all ten: 897bd4b
-in 103.1 and 4bf8987 in 111.2 CPU-minutes. Every block of every bench was
-simulated from its extracted layout (capacitance only, merged as the Layout section says), and the
-kit's buffers from the kit's layout, so signoff labels every analog row "configured". The model
-rows come from the real-number model, and the logic rows from the RTL and the routed netlist. A
-bench can be rerun alone with `signoff sim signoff/petal.toml BENCH --corner CORNER`.
+Figures below come from the CI run of `make test` on a clean clone of commit 0185669, with an empty
+HOME (`signoff run` on each configuration). It took 138.0 CPU-minutes and 44 minutes on 8 cores with
+four runs at a time, against CI's budget of 150 CPU-minutes, and ended SIGNOFF PASS for all eleven
+configurations: `signoff/petal.toml`, one for each drawn block and one for the channel macro.
+`.ci/run` prints each bench's CPU time after the pending list; the largest were the channel bench
+(43.6 minutes over all its runs), cmp_os (23.4), the pair (19.2), ripple (12.4) and the flow with
+its transistor-level check of the logic (9.5). Every block of every bench was simulated from its
+extracted layout (capacitance only, merged as the Layout section says), and the kit's buffers from
+the kit's layout, so signoff labels every analog row "configured". The model rows come from the
+real-number model, and the logic rows from the RTL, the routed netlist and its transistors. A bench
+can be rerun alone with `signoff sim signoff/petal.toml BENCH --corner CORNER`.
 
 VREF comes through 1 kohm in these rows unless a row says otherwise, the end of its 0 to 1 kohm
 source range where the channel read the most over the eight seeds (`doc/reference_range.md`).
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| residual offset, no mismatch | 3 mV max | 0.00 | 0.93 | 0.51 | channel |
-| residual offset, worst of 8 seeds | 3 mV max | 0.82 | 0.92 | 0.91 | channel |
+| residual offset, no mismatch | 3 mV max | 0.01 | 0.93 | 0.52 | channel |
+| residual offset, worst of 8 seeds | 3 mV max | 0.80 | 0.93 | 0.93 | channel |
 | final code held after reset release | 4 us max | 2.95 | 2.75 | 2.95 | channel |
-| CDS linear range, gain error within 2% | 0.6 V min | | 0.74 (largest level applied) | | cds_lin |
-| ripple, 100 mV p-p 10 MHz, worst phase | 10 mV max | 1.84 | 1.87 | 1.84 | ripple |
+| CDS linear range, gain error within 2% | 0.6 V min | | 0.70 (largest level applied) | | cds_lin |
+| ripple, 100 mV p-p 10 MHz, worst phase | 10 mV max | 2.02 | 2.11 | 1.96 | ripple |
 | settling of a 0.5 V step to 1 mV, worst of codes 0, 32 and 63 | 200 ns max | 82.0 | 83.0 | 74.4 | settle |
-| read noise, estimate from .noise | 600 uV max (350 stretch) | 171 | 146 | 199 | noise |
+| read noise, estimate from .noise | 600 uV max (350 stretch) | 170 | 146 | 199 | noise |
 | power, both supplies, read cycle | 2.4 mW max | 1.20 (1.22 with petal_cal) | | | power, flow |
 | comparator offset, sigma of 20 seeds | 8 mV max | 1.81 | 1.81 | 1.81 | cmp_os |
 | trim reach | 40 mV min | 44.7 | 43.1 | 46.3 | trim |
 | buffer phase margin with 5 pF, worst of codes 0, 32 and 63 | 60 deg min | 80.2 | 80.6 | 79.6 | loop |
 | DAC reference phase margin | 60 deg min | 82.6 | 88.2 | 75.4 | loop |
 | bias start-up, 1 us ramp (100 us ramp) | 5 us max | 0.99 (0) | 0.93 (0) | 1.06 (0) | startup |
-| model against transistors, CDS gain | 1% max | 0.18 | 0.11 | 0.24 | model |
+| model against transistors, CDS gain | 1% max | 0.02 | 0.10 | 0.03 | model |
 | dynamic range on the model | 64 dB min (stretch) | 77.3 | 77.1 | 76.2 | model |
 | logic bench failures (Icarus and Verilator), unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 | logic slack, slow and fast library, 5% derate | 0 ns min | 0.291, 0.123 | | | flow |
 | routing, antenna and DRC violations of the logic | 0 | 0 | | | flow |
 
 The CDS range is the swing at the largest light level that the cds_lin bench applies, where the
-gain is still within 0.21% of the first level's, so it is a lower bound. The model puts the 2% edge at
-1.06 V at ss. The model bench compares the model's gain with that of the transistor channel bench,
-run in the same command on the same netlists, at the full-scale pd drop of 0.88 V (gains 0.666,
-0.662 and 0.668). The logic rows simulate the RTL around the model (the reset test the RTL alone),
-and the flow rows the routed logic. The flow uses the kit's slow (1.08 V, 125 C) and fast (1.32 V,
--40 C) libraries, because the kit has none at 1.08 V and -40 C; this is listed in `signoff/pending`.
+gain is still within 2% of the first level's, so it is a lower bound; with the macro's 0.9 fF of pd
+wire it fell from 0.74 to 0.70 V. The model puts the 2% edge at 1.06 V at ss. The model bench
+compares the model's gain with that of the transistor channel bench, run in the same command on the
+same netlists. The logic rows simulate the RTL around the model (the reset test the RTL alone), and
+the flow rows the routed logic. The flow uses the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) libraries, because the kit has none at 1.08 V and -40 C; this stays in `signoff/pending`,
+with the transistor-level check below standing beside it.
 
 The project adds rows of its own for the supply crossings that no locked corner pairs, VREF's
 source range, the part of the comparator's offset that the swap leaves, the repairs of the first
-cut, the bias's state in the decks that start from an operating point and the routed logic's
-gate-level run. They come from the same run:
+cut, the bias's state in the decks that start from an operating point, the routed logic at
+gate level and on transistors at its slow and cold corner, and the pair. They come from the same
+run:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -107,13 +110,26 @@ gate-level run. They come from the same run:
 | offset left by the swap, worst of 20 seeds | within 0.3 mV | 0.14 | 0.21 | 0.14 | cmp_os |
 | offset left by the swap, VREF through 10 ohm | within 0.3 mV | 0.08 | 0.08 | 0.10 | cmp_os |
 | offset left by the swap, a second comparator on the pin, 10 ohm and 1 kohm | within 0.3 mV | 0.08, 0.13 | 0.08, 0.17 | 0.10, 0.14 | cmp_os |
-| residual offset, VREF through 10 ohm, no mismatch | 3 mV max | 0.11 | 0.87 | 0.37 | channel |
-| residual after calibrating under 100 mV ripple on vdda, worst phase | 3 mV max | 0.90 | 0.63 | 1.37 | channel |
-| dark read right after a full-scale read | 3 mV max | 0.02 | 0.81 | 0.49 | channel |
-| 48 DAC units against VREF over the replica resistor | within 5% | 0.79 | 0.56 | 1.15 | startup |
+| residual offset, VREF through 10 ohm, no mismatch | 3 mV max | 0.10 | 0.87 | 0.38 | channel |
+| residual after calibrating under 100 mV ripple on vdda, worst phase | 3 mV max | 1.08 | 0.83 | 1.52 | channel |
+| dark read right after a full-scale read | 3 mV max | 0.07 | 0.75 | 0.47 | channel |
+| 48 DAC units against VREF over the replica resistor | within 5% | 0.79 | 0.56 | 1.14 | startup |
 | vrst against vdda - VREF / 4 | within 20 mV | -0.82 | -0.31 | -1.53 | startup |
 | bias supply current at the operating point of the loop, settle, trim and noise decks | 50 uA min | 108.8 | 115.6 | 109.4 | each |
 | routed petal_cal in the Icarus bench, failures (routed netlist around the model) | 0 | 0 | | | flow |
+| routed petal_cal on the kit's transistors at ss, 1.08 V, -40 C, 95 ns clock: outputs unlike the RTL's over 66 edges | 0 | | 0 | | flow |
+| the same: latest output edge after the clock | 90 ns max | | 7.48 | | flow |
+| pair, larger residual of the two halves, seeds 1 and 2, 10 ohm and 1 kohm | 3 mV max | | 0.57, 0.21, 0.43, 0.35 | | pair |
+| pair, dark level of a less that of b, same runs | within 3 mV | | -0.37, 0.27, -0.35, 0.29 | | pair |
+| pair, move of b's dark read while a reads full scale, same runs | within 0.5 mV | | 0.00, 0.00, -0.10, -0.10 | | pair |
+| pair, later final code from the shared release, same runs | 4 us max | | 2.95 | | pair |
+| pair with b released a clock late, no mismatch: residual, a less b, move of b, final code | 3 mV, 3 mV, 0.5 mV, 4 us | | 1.01, -0.02, -0.08, 2.85 | | pair |
+
+The routed logic's transistor check (`meas/gate_spice.py`, `meas/cold_logic.py`) writes the flow's
+netlist as the kit's standard-cell transistor netlists with each net's routed capacitance from the
+SPEF, and runs two calibrations and two read passes at ss, 1.08 V and -40 C with a 95 ns clock and
+each comparator decision arriving 45 ns after its edge. Its latest output is `sample` following
+`rd_sample`; the registered outputs cross vddl/2 within 1.07 ns of the clock.
 
 Each block's own configuration passed DRC, LVS and its row in the same run, on its extracted
 layout with the neighbouring blocks of its bench from their schematics:
@@ -130,15 +146,30 @@ layout with the neighbouring blocks of its bench from their schematics:
 | petal_lsup | up-shifter delay | 5 ns max | 1.96 | 2.61 | 1.76 |
 | petal_bias | start-up after a 1 us ramp | 5 us max | 0.93 | 0.87 | 1.01 |
 
+The channel macro's configuration passed DRC, LVS of the whole channel against
+`ip/petal_channel.spice` and signoff's lef check, and its row, the channel bench's residual on the
+whole extracted macro, read 0.01, 0.93 and 0.52 mV at tt, ss and ff (3 mV max), within 0.005 mV of
+the schematic with its wire loads.
+
 Every planted fault was caught: in petal_cds a Cc unit left off x, in petal_tdac the MSB's
 steering swapped in the schematic, and in petal_buf half of the input pair on the wrong folding
 node, each by LVS; in petal.toml the vbdac diode with twelve units (trim_range), the buffer's input
 pair 5 um long in the schematic and the drawing (settling) and the logic fault (function_tt). Each
 block's shortest bench also ran at the crossings (`make crossings`, `doc/crossings.md`), and VREF's
 source range with the eight seeds at every corner (`make reference-range`,
-`doc/reference_range.md`, run on 68cc232 with the same channel): every row was met, the residual
-at most 0.93 mV.
+`doc/reference_range.md`, run on 68cc232, before the top's wire loads): every row was met, the
+residual at most 0.93 mV.
 
+Outside CI, on the channel before its top-level wire loads (0cf98da and the pair's own runs):
+`make drift` calibrated at 27 C and read with the code held at -40, 27 and 105 C at every corner
+with and without the eight seeds, and every offset stayed within 1.41 mV, none moving more than
+0.45 mV from its calibrated value (`doc/drift.md`); `make pair-records` ran the pair at every
+corner, both source ends and eight seeds, and met every pair row (`doc/pair_records.md`).
+`make model-records` on 0185669 gives no draw over 3 mV in 2,000 a corner, but one of 1,000 pairs
+at tt reads its halves 3.07 mV apart (`doc/model_records.md`).
+
+Open: that pair of model draws, and b's dark read right after a's full-scale read, which moves by
+up to 0.63 mV with VREF through 1 kohm and which no row judges (`doc/design_review.rst`, S1 and S3).
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
