@@ -81,7 +81,7 @@ class Pattern:
 
 
 def strobe_levels(code_a, code_b):
-    """cmp at the twelve strobes that lead petal_cal to the two run codes (run B reads it swapped)."""
+    """cmp at the twelve strobes that bring petal_cal to the two run codes (run B reads it swapped)."""
     levels = [0 if code_a >> bit & 1 else 1 for bit in range(5, -1, -1)]
     levels += [1 if code_b >> bit & 1 else 0 for bit in range(5, -1, -1)]
     return levels
@@ -224,8 +224,7 @@ def pwl(events, name):
     return " ".join(points)
 
 
-def write_deck(pattern, budget, summary, cells, saved, folder):
-    library = kit() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+def write_deck(pattern, budget, summary, cells, saved, folder, library):
     models = kit() / "libs.tech/ngspice/models"
     nodes = summary["nodes"]
     driver = cells.get(budget.driver)
@@ -375,7 +374,7 @@ def check(results, folder):
             net = summary["nodes"][pins["CLK"]]
             flops[net] = flops.get(net, 0) + 1
     saved = [nodes["clk"], nodes["rst_n"]] + [nodes[name] for name in OUTPUTS] + [f"xdut.{net}" for net in flops]
-    write_deck(pattern, budget, summary, cells, saved, folder)
+    write_deck(pattern, budget, summary, cells, saved, folder, library)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     columns = run_spice(folder, pattern.stop_ns)

@@ -103,9 +103,12 @@ def test_garbled_parasitics_fail(tmp_path, old, new):
         read_spef(garbled(tmp_path, SPEF, old, new))
 
 
-def test_committed_garbled_parasitics_fail():
+def test_coupling_listed_under_one_net_only_fails(tmp_path):
+    # n1's coupling to q$_DFF_PN0_:D dropped from n1's section, its total lowered to match
+    spef = garbled(tmp_path, SPEF, "3 *7:2 *9:D 0.3\n", "")
+    spef = garbled(tmp_path, spef, "*D_NET *7 2.3", "*D_NET *7 2.0")
     with pytest.raises(MeasureError, match="not listed under both"):
-        read_spef(CASES / "gate_small_garbled.spef")
+        read_spef(spef)
 
 
 def test_parasitics_of_another_design_fail(tmp_path):

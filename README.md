@@ -160,11 +160,12 @@ source range with the eight seeds at every corner (`make reference-range`,
 `doc/reference_range.md`, run on 68cc232, before the top's wire loads): every row was met, the
 residual at most 0.93 mV.
 
-Outside CI, on the channel before its top-level wire loads (0cf98da and the pair's own runs):
-`make drift` calibrated at 27 C and read with the code held at -40, 27 and 105 C at every corner
+Outside CI, on the channel of 0cf98da, before its top-level wire loads, with every block simulated
+from its extracted layout: `make drift` calibrated at 27 C and read with the code held at -40, 27 and 105 C at every corner
 with and without the eight seeds, and every offset stayed within 1.41 mV, none moving more than
 0.45 mV from its calibrated value (`doc/drift.md`); `make pair-records` ran the pair at every
 corner, both source ends and eight seeds, and met every pair row (`doc/pair_records.md`).
+On the real-number model, with parameters from block runs of the extracted blocks,
 `make model-records` on 0185669 gives no draw over 3 mV in 2,000 a corner, but one of 1,000 pairs
 at tt reads its halves 3.07 mV apart (`doc/model_records.md`).
 
