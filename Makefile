@@ -198,7 +198,7 @@ pair-records: deps rtl layout
 	$(PYTHON) doc/pair_records.py $(BUILD)/pair_records/spec/pair doc/pair_records.md
 
 # OUTSIDE CI: CALIBRATION UNDER SUPPLY RIPPLE AT EIGHT PHASES
-# Finds the worst phase that the calibration_under_ripple row is held at.
+# Eight phases 12.5 ns apart, the worst of which sets the calibration_under_ripple row's phase.
 RIPPLE_DELAYS := 0,12.5n,25n,37.5n,50n,62.5n,75n,87.5n
 
 ripple-phases: deps rtl layout

@@ -11,9 +11,9 @@ petal channel: start-up calibration through petal_cal, then a dark, a full-scale
 * READS AFTER CALIBRATION
 * A set-up read, a dark read, a full-scale read and a dark read again. pd starts from 0 V. The
 * power-up reset 1 us before the reset release charges it, and vrst, which that charge pulls down,
-* is back long before the reads. That reset has the row deselected, so it leaves pd a few tens of mV
-* off the level of a read's reset, and the set-up read brings pd to the level that every later reset
-* leaves. The last read shows what a full-scale reset leaves behind.
+* is back long before the reads. That reset has the row deselected, so it leaves pd off the level
+* of a read's reset, and the set-up read brings pd to the level that every later reset leaves. The
+* last read shows what a full-scale reset leaves behind.
 .include read_cycle.inc
 .param wake_at={t_rstn-1u} selects={reads}
 

@@ -36,6 +36,8 @@ xloadb5 out_b 0 cap_cmim w=25.82u l=25.82u
 
 * PHOTODIODES
 * light on a alone, between the dark read and the full-scale read; b stays dark
+* The light stops 300 ns before a's clamp opens. A pd still falling then would pull the shared VREF
+* down through its source just as b's clamp opens, which this bench does not show.
 vlight light 0 pulse(0 1 {t_first+read_period+t_deselect} 1n 1n 399n 10u)
 bphoto pd_a 0 i={cpd*0.95/0.4u}*v(light)
 cpda pd_a 0 {cpd}

@@ -114,8 +114,8 @@ README's results unless a line says otherwise.
        to -2.65 mV.
      - serious
      - The clamp opens at 250 ns, six periods before the sample; the noise bench's gap is 600 ns.
-     - calibration_under_ripple (calibrate and read under the ripple at its worst phase, every
-       corner); make ripple-phases; ripple
+     - calibration_under_ripple (calibrate and read under the ripple rising 62.5 ns after a
+       falling clock edge, every corner); make ripple-phases; ripple
    * - 12
      - vrst came from about 98 kohm and 0.94 pF against a 200 ns reset, so a dark read after a
        full-scale read sat +2.48 mV off (tt, schematic, channel bench with the first cut's bias).
@@ -402,3 +402,15 @@ README's results unless a line says otherwise.
      - None yet. It stays in signoff/pending (pair-dark-difference-model). A finer last trim step, or
        a common reference level for both halves' calibration, would narrow it.
      - make model-records (doc/model_records.md)
+   * - U1
+     - The first read after a reset outside the read sequence (power-up, shutter, row deselected)
+       fails the 3 mV residual.
+     - minor
+     - Datasheet and README call it a set-up read, to be discarded.
+     - none (benches skip that read)
+   * - U2
+     - a's pd still falling as its clamp opens pulls VREF down through 1 kohm, so b's dark read
+       fails 3 mV.
+     - moderate
+     - Documents give the pair figures for a still photodiode.
+     - none (the pair bench's light stops early)

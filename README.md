@@ -71,7 +71,7 @@ source range where the channel read the most over the eight seeds (`doc/referenc
 | residual offset, worst of 8 seeds | 3 mV max | 0.80 | 0.93 | 0.93 | channel |
 | final code held after reset release | 4 us max | 2.95 | 2.75 | 2.95 | channel |
 | CDS linear range, gain error within 2% | 0.6 V min | | 0.70 (largest level applied) | | cds_lin |
-| ripple, 100 mV p-p 10 MHz, worst phase | 10 mV max | 2.02 | 2.11 | 1.96 | ripple |
+| ripple, 100 mV p-p 10 MHz, worst of eight phases | 10 mV max | 2.02 | 2.11 | 1.96 | ripple |
 | settling of a 0.5 V step to 1 mV, worst of codes 0, 32 and 63 | 200 ns max | 82.0 | 83.0 | 74.4 | settle |
 | read noise, estimate from .noise | 600 uV max (350 stretch) | 170 | 146 | 199 | noise |
 | power, both supplies, read cycle | 2.4 mW max | 1.20 (1.22 with petal_cal) | | | power, flow |
@@ -111,7 +111,7 @@ run:
 | offset left by the swap, VREF through 10 ohm | within 0.3 mV | 0.08 | 0.08 | 0.10 | cmp_os |
 | offset left by the swap, a second comparator on the pin, 10 ohm and 1 kohm | within 0.3 mV | 0.08, 0.13 | 0.08, 0.17 | 0.10, 0.14 | cmp_os |
 | residual offset, VREF through 10 ohm, no mismatch | 3 mV max | 0.10 | 0.87 | 0.38 | channel |
-| residual after calibrating under 100 mV ripple on vdda, worst phase | 3 mV max | 1.08 | 0.83 | 1.52 | channel |
+| residual after calibrating under 100 mV ripple on vdda, rising 62.5 ns after a falling clock edge (the worst of the eight phases run) | 3 mV max | 1.08 | 0.83 | 1.52 | channel |
 | dark read right after a full-scale read | 3 mV max | 0.07 | 0.75 | 0.47 | channel |
 | 48 DAC units against VREF over the replica resistor | within 5% | 0.79 | 0.56 | 1.14 | startup |
 | vrst against vdda - VREF / 4 | within 20 mV | -0.82 | -0.31 | -1.53 | startup |
@@ -124,6 +124,11 @@ run:
 | pair, move of b's dark read while a reads full scale, same runs | within 0.5 mV | | 0.00, 0.00, -0.10, -0.10 | | pair |
 | pair, later final code from the shared release, same runs | 4 us max | | 2.95 | | pair |
 | pair with b released a clock late, no mismatch: residual, a less b, move of b, final code | 3 mV, 3 mV, 0.5 mV, 4 us | | 1.01, -0.02, -0.08, 2.85 | | pair |
+
+The pair rows hold for a photodiode that is still during a's read, as in the pair bench, whose
+light on a stops 300 ns before a's clamp opens. A photocurrent still flowing when a's clamp opens
+pulls the shared VREF down through its source resistance just as b's clamp opens. With full scale
+reached within one read period and VREF through 1 kohm, b's dark read then fails the 3 mV residual.
 
 The routed logic's transistor check (`meas/gate_spice.py`, `meas/cold_logic.py`) writes the flow's
 netlist as the kit's standard-cell transistor netlists with each net's routed capacitance from the
@@ -244,6 +249,12 @@ with every edge on a clock edge, rising or falling (times from the start of the 
 The clamp opens exactly six clock periods before the sample, so a supply ripple synchronous with
 the clock is taken at the same phase in both samples and cancels. OUT rises from VREF with light.
 The next stage reads OUT during the hold, up to the next rise of rd_sample.
+
+A dark read holds the residual only when the pixel's last reset was the reset of a read in this
+sequence. The first read after the power-up reset, or after any other reset outside the sequence (a
+shutter reset, or one with the row deselected), reads the difference of the two reset levels and
+fails the 3 mV residual. It is a set-up read and is discarded. The residual figures above come from
+the reads after it.
 
 ## Layout
 

@@ -94,11 +94,20 @@ Three conditions must hold when `rst_n` rises:
 - No row is selected.
 - No row reset toggles until `cal_done` rises.
 
-petal_cal counts rising edges of `clk` after `rst_n` rises, as below. The channel bench resets the
-row once, with the row deselected, 1 us before the release, for the power-up reset of the
-sensor's rows, and the row lines stay quiet from then on until the reads. Its clock starts two
-periods before the release and stops 4 us after it, the cal_time limit, because nothing analog
-takes the clock and petal_cal holds still once `cal_done` has risen.
+The channel bench resets the row once, with the row deselected, 1 us before the release, for the
+power-up reset of the sensor's rows, and the row lines stay quiet from then on until the reads.
+
+A dark read holds the residual only when the pixel's last reset was the reset of a read in the read
+sequence (next section). A reset outside the sequence leaves pd at another level than a read's own
+reset (with the row deselected, through the follower's gate coupling). The first read after the
+power-up reset, or after any other reset outside the sequence (a shutter reset, or one with the row
+deselected), therefore reads the difference of the two reset levels and fails the 3 mV residual. It
+is a set-up read and must be discarded. Every residual figure here comes from a read after the
+set-up read.
+
+The bench's clock starts two periods before the release and stops 4 us after it, the cal_time
+limit, because nothing analog takes the clock and petal_cal holds still once `cal_done` has risen.
+petal_cal counts rising edges of `clk` after `rst_n` rises, as below.
 
 | edge | action |
 |---|---|
@@ -192,7 +201,7 @@ Own rows:
 | `cmp_decision` | Comparator decision at vddl from the logic clock edge, under 0.1 mV overdrive, every corner (transistors) | 40 max | 8.43 | 9.62 | 11.2 | ns | configured | petal_cmp, petal_lsup, sg13g2_buf_1 | clean CI run of 0185669 |
 | `cmp_decision_crossing` | Comparator decision with VDDA 3.0 V and VDDL 1.32 V (transistors) | 40 max | 7.58 | not at tt | 7.58 | ns | configured | petal_cmp, petal_lsup, sg13g2_buf_1 | clean CI run of 0185669 |
 | `cmp_swap_residual` | Comparator offset that the input swap leaves, every one of 20 mismatch seeds (transistors) | -0.3 to 0.3 | -0.00842 | 0.137 | 0.212 | mV | configured | petal_cmp, petal_lsup, sg13g2_buf_1 | clean CI run of 0185669 |
-| `calibration_under_ripple` | Residual offset after calibrating and reading under 100 mV p-p 10 MHz ripple on vdda, worst phase, every corner (transistors) | 3 max | 0.835 | 1.08 | 1.52 | mV | configured | petal_bias, petal_buf, petal_cds, petal_cmp, petal_lsf, petal_lsup, petal_pixel, petal_sink, petal_tdac, sg13g2_buf_1 | clean CI run of 0185669 |
+| `calibration_under_ripple` | Residual offset after calibrating and reading under 100 mV p-p 10 MHz ripple on vdda, rising 62.5 ns after a falling clock edge, every corner (transistors) | 3 max | 0.835 | 1.08 | 1.52 | mV | configured | petal_bias, petal_buf, petal_cds, petal_cmp, petal_lsf, petal_lsup, petal_pixel, petal_sink, petal_tdac, sg13g2_buf_1 | clean CI run of 0185669 |
 | `dark_after_bright` | Dark read after a full-scale read against the reference, every corner (transistors); the lag is printed | 3 max | 0.0653 | 0.0653 | 0.75 | mV | configured | petal_bias, petal_buf, petal_cds, petal_cmp, petal_lsf, petal_lsup, petal_pixel, petal_sink, petal_tdac, sg13g2_buf_1 | clean CI run of 0185669 |
 | `dac_reference_final` | 48 DAC units against VREF over a replica of the reference resistor, after start-up, every corner (transistors) | -5 to 5 | 0.564 | 0.786 | 1.14 | % | configured | petal_bias, petal_buf, petal_lsf, petal_pixel, petal_sink, petal_tdac | clean CI run of 0185669 |
 | `vrst_final` | vrst against vdda - VREF / 4 after start-up, every corner (transistors) | -20 to 20 | -1.53 | -0.815 | -0.313 | mV | configured | petal_bias, petal_buf, petal_lsf, petal_pixel, petal_sink, petal_tdac | clean CI run of 0185669 |
@@ -251,6 +260,14 @@ residuals up to 1.01 mV, dark levels of the two halves within 1.24 mV of each ot
 read moving by 0.18 mV at most while a read full scale. b's dark read right after a's full-scale
 read moved by 0.22 to 0.63 mV with VREF through 1 kohm (under 0.03 mV through 10 ohm); no row
 judges that read, and its cause is not yet found (`doc/design-notes.md`).
+
+These figures hold for a photodiode that is still during a's read. The pair bench turns a's light
+off 300 ns before a's clamp opens. A photocurrent still flowing when a's clamp opens moves a's
+column, and the current through a's clamp capacitor pulls the shared VREF down through its source
+resistance just as b's clamp opens, so b stores the low level. With full scale reached within one
+read period and VREF through 1 kohm, b's dark read then fails the 3 mV residual. The error grows
+with VREF's source resistance and with pd's slope at the clamp's opening, so a signal built up over
+a frame of many rows leaves it small.
 
 ## Model, logic and flow
 

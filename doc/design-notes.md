@@ -23,8 +23,8 @@ an entry says otherwise.
   vrst), and the dark OUT carries that droop. The secant now runs through the dark read in both
   axes, (OUT - OUT_dark) / (swing - swing_dark).
 - **Dark read 8.2 mV off after power-up.** pd starts at 0 V, and the first reset dumps its charge
-  into vrst, so vrst was still 12 mV low when that reset released. The channel bench runs two
-  set-up reads, because the first one starts from a pd far below any light level.
+  into vrst, so vrst was still 12 mV low when that reset released. The channel bench then ran two
+  set-up reads, because the first one started from a pd far below any light level.
 - **A dark read after a full-scale read sat 2.5 mV high.** vrst came from about 98 kohm with
   0.94 pF (a 92 ns time constant against a 200 ns reset), so a full-scale reset had not recovered
   at release. The channel bench now reads dark, full scale (0.95 V on pd) and dark again, and with
@@ -410,10 +410,11 @@ is the time from a falling clock edge to the ripple's rising edge.
 | 75 ns | 0.77 (32) | 0.48 (32) | 1.26 (32) |
 | 87.5 ns | 0.44 (32) | 0.11 (32) | 0.96 (32) |
 
-Every phase holds the 3 mV residual. The worst is 62.5 ns at ff, so the row calibration_under_ripple
-runs there at every corner. At tt the worst phase is 12.5 ns, 0.17 mV above 62.5 ns, and at ss it
-is 50 ns, 0.06 mV above. The run before the core was drawn, with two set-up reads and the clock
-running to the end, also had its worst at 62.5 ns (1.63 mV at tt).
+Each of the eight phases holds the 3 mV residual. The worst is 62.5 ns at ff, so the row
+calibration_under_ripple runs there at every corner. At tt the worst phase is 12.5 ns, 0.17 mV above
+62.5 ns, and at ss it is 50 ns, 0.06 mV above. The phases are 12.5 ns apart and the target runs none
+between them, so 62.5 ns is the worst of these eight only. The run before the core was drawn, with
+two set-up reads and the clock running to the end, also had its worst at 62.5 ns (1.63 mV at tt).
 
 The target also runs dark_after_bright's full-scale and dark reads under the ripple (`reads = 4`).
 One of those 24 runs, ss at ripple_delay 0, stopped with 'timestep too small' at 16.4 us, where the
